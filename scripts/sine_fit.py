@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Sine error of the stage against four times its delayed input."""
+import bisect
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlog  # noqa: E402
+
+GAIN = 4.0
+FULL_SCALE = 1.2
+MAX_DELAY = 100e-9
+DELAY_STEP = 0.1e-9
+
+
+def interpolate(times, values, t):
+    if t < times[0] or t > times[-1]:
+        raise benchlog.BenchDataError(f"input record does not cover t = {t:.4e} s")
+    index = bisect.bisect_left(times, t)
+    if times[index] == t:
+        return values[index]
+    t0, t1 = times[index - 1], times[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (t - t0) / (t1 - t0)
+
+
+def worst_error(samples, times, values, delay):
+    return max(abs(vout - GAIN * interpolate(times, values, t - delay)) for t, vout in samples)
+
+
+def fit(samples, input_rows):
+    """Return (delay, worst error) for the delay in [0, MAX_DELAY] with the smallest worst error."""
+    if len(samples) < 4:
+        raise benchlog.BenchDataError(f"only {len(samples)} samples to fit")
+    times = [row[0] for row in input_rows]
+    values = [row[1] for row in input_rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise benchlog.BenchDataError("input record times do not increase")
+    steps = int(round(MAX_DELAY / DELAY_STEP))
+    best = None
+    for step in range(steps + 1):
+        delay = step * DELAY_STEP
+        error = worst_error(samples, times, values, delay)
+        if best is None or error < best[1]:
+            best = (delay, error)
+    return best
+
+
+def main():
+    try:
+        folder = benchlog.run_dir()
+        records = benchlog.read_records(os.path.join(folder, "run.log"), "sample", ["time", "vout"])
+        input_rows = benchlog.read_table(os.path.join(folder, "sine_input.txt"), 2)
+        samples = [(record["time"], record["vout"]) for record in records]
+        print(f"fitting {len(samples)} samples against {len(input_rows)} input points")
+        delay, error = fit(samples, input_rows)
+    except benchlog.BenchDataError as error:
+        benchlog.fail(str(error))
+    print(f"delay_ns = {delay * 1e9:.2f}")
+    print(f"error_pct_fs = {100.0 * error / FULL_SCALE:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,30 @@
+"""Run a measurement script on a folder of bench output made by a test."""
+import os
+import subprocess
+import sys
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "scripts")
+
+
+def run_script(name, files):
+    """Write FILES (name -> text) into a fresh run folder and run scripts/NAME there."""
+    with tempfile.TemporaryDirectory() as folder:
+        for file_name, text in files.items():
+            with open(os.path.join(folder, file_name), "w", encoding="utf-8") as handle:
+                handle.write(text)
+        environment = dict(os.environ, SIGNOFF_DIR=folder)
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", name)],
+                                capture_output=True, text=True, env=environment, cwd=ROOT)
+    figures = {}
+    for line in result.stdout.splitlines():
+        key, sep, value = line.partition(" = ")
+        if sep:
+            figures[key.strip()] = float(value)
+    return result, figures
+
+
+def case(name):
+    with open(os.path.join(CASES, name), encoding="utf-8") as handle:
+        return handle.read()

@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEM_RC = cells/xschemrc
 LEAVES = ota cmfb bias switches caparray
-NETLISTS = $(foreach cell,$(LEAVES) howcap,build/cells/$(cell).spice)
+NETLISTS = $(foreach cell,$(LEAVES) core howcap,build/cells/$(cell).spice)
 CONFIG = signoff/howcap.toml
 
 .PHONY: all netlists clkgen main check test ci clean
@@ -21,7 +21,8 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	  -o build/cells -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-build/cells/howcap.spice: $(foreach cell,$(LEAVES),cells/$(cell).sch cells/$(cell).sym) cells/clkgen.sym
+build/cells/core.spice: $(foreach cell,$(LEAVES),cells/$(cell).sch cells/$(cell).sym)
+build/cells/howcap.spice: cells/core.sch cells/core.sym $(foreach cell,$(LEAVES),cells/$(cell).sch cells/$(cell).sym) cells/clkgen.sym
 
 # Synthesise the clock generator onto kit cells
 clkgen: build/clkgen/clkgen.spice

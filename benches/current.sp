@@ -9,8 +9,6 @@ Vdvdd dvdd 0 {dvdd}
 Vsp sp 0 0.9
 Vsn sn 0 0.9
 
-.options reltol=1e-4 method=gear
-
 .control
 set num_threads=1
 save v(sample) v(half) i(vavdd) i(vdvdd)
@@ -19,8 +17,8 @@ tran 0.5n 6.25u 0 2n
 * Average over four samples, from strobe 2 to strobe 6
 let start = -1
 let stop = -1
-meas tran start when v(sample)=v(half) fall=2
-meas tran stop when v(sample)=v(half) fall=6
+meas tran start when v(sample)=v(half) fall=2 td=300n
+meas tran stop when v(sample)=v(half) fall=6 td=300n
 if start > 0 and stop > start
   meas tran analog avg i(vavdd) from=$&start to=$&stop
   meas tran digital avg i(vdvdd) from=$&start to=$&stop

@@ -9,8 +9,6 @@ Vdvdd dvdd 0 {dvdd}
 Vsp sp 0 pwl(0 0.9625 4.481u 0.9625 4.482u 0.8375)
 Vsn sn 0 pwl(0 0.8375 4.481u 0.8375 4.482u 0.9625)
 
-.options reltol=1e-4 method=gear
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(sample) v(half) v(sp) v(sn)
@@ -21,8 +19,8 @@ let vsource = v(sp) - v(sn)
 * Read the last sample of each input
 let strobe_high = -1
 let strobe_low = -1
-meas tran strobe_high when v(sample)=v(half) fall=4
-meas tran strobe_low when v(sample)=v(half) fall=8
+meas tran strobe_high when v(sample)=v(half) fall=4 td=300n
+meas tran strobe_low when v(sample)=v(half) fall=8 td=300n
 if strobe_high > 0 and strobe_low > strobe_high
   meas tran out_high find vdiff at=$&strobe_high
   meas tran out_low find vdiff at=$&strobe_low

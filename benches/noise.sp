@@ -1,44 +1,31 @@
 * Howcap noise bench
-.include build/cells/core.spice
-
-Xdut avdd 0 dvdd 0 inp inn ibias outp outn phi1 phi1a phi2 phi2a xp xn vcmfb core
+.include benches/core.inc
 
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
-Vreference reference 0 {vdd}
-Ibias reference ibias 20u
 
 * Zero differential input at 0.9 V
-* The source resistors are noiseless because their noise belongs to the source, not to the stage.
-Vsp sp 0 0.9
-Vsn sn 0 0.9
-Rsourcep sp inp 5k noisy=0
-Rsourcen sn inn 5k noisy=0
-Cadcp outp 0 2p
-Cadcn outn 0 2p
-
-* Phases at the clock generator's period and 1 ns edges into the real phase drivers
-* .op and .noise use the DC level of each unit source, which the control block sets for each phase.
-Vunit1 unit1 0 dc 1 pulse(0 1 0 1n 1n 436.5n 1u)
-Vunit1a unit1a 0 dc 1 pulse(0 1 0 1n 1n 374n 1u)
-Vunit2 unit2 0 dc 0 pulse(0 1 500n 1n 1n 436.5n 1u)
-Vunit2a unit2a 0 dc 0 pulse(0 1 500n 1n 1n 374n 1u)
-Bphi1 phi1 0 v = v(unit1) * v(dvdd)
-Bphi1a phi1a 0 v = v(unit1a) * v(dvdd)
-Bphi2 phi2 0 v = v(unit2) * v(dvdd)
-Bphi2a phi2a 0 v = v(unit2a) * v(dvdd)
+* .noise stops with a false convergence error when its input source has no AC value.
+Vsp sp 0 dc 0.9 ac 0.5
+Vsn sn 0 dc 0.9 ac -0.5
 
 * DC-only paths for X and vcmfb
 * X touches only capacitors and open switches, so its common mode takes the transient's value and its
 * differential mode closes the amplifier's loop at DC through beta2. vcmfb follows the CMFB's own
-* steady state, vcmb plus the output common mode less the input's.
+* steady state, vcmb plus the output common mode less the input's. The paths are switched out during
+* the transient, where a 1e9 H inductor would carry its initial current throughout.
+Vdcpath dcpath 0 dc 1 pwl(0 0 1 0)
+.model dcpath_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 Vxcm xcm 0 dc 0.7
 Bxp xdcp 0 v = v(xcm) + 0.09 * (v(outp) - v(outn))
 Bxn xdcn 0 v = v(xcm) - 0.09 * (v(outp) - v(outn))
-Lxp xdcp xp 1e9
-Lxn xdcn xn 1e9
+Sxp xdcp xswp dcpath 0 dcpath_switch
+Sxn xdcn xswn dcpath 0 dcpath_switch
+Lxp xswp xp 1e9
+Lxn xswn xn 1e9
 Bcmfb cmfbdc 0 v = v(xdut.vcmb) + (v(outp) + v(outn)) / 2 - (v(inp) + v(inn)) / 2
-Lcmfb cmfbdc vcmfb 1e9
+Scmfb cmfbdc cmfbsw dcpath 0 dcpath_switch
+Lcmfb cmfbsw vcmfb 1e9
 
 * Charge of X in phase 1 referred to the input, with C1 = 4, C2 = 1 units and 0.25 pF of X parasitics
 Bcharge charge 0 v = 1.3125 * (v(xp) - v(xn)) - (v(xdut.rp) - v(xdut.rn)) - 0.25 * (v(xdut.qp) - v(xdut.qn))
@@ -48,19 +35,19 @@ Bcharge charge 0 v = 1.3125 * (v(xp) - v(xn)) - (v(xdut.rp) - v(xdut.rn)) - 0.25
 .control
 set num_threads=1
 save v(xp) v(xn) v(outp) v(outn) v(vcmfb)
-tran 0.5n 3.94u 0 2n
+tran 0.5n 8.22u 0 2n
 
-* Read the transient at the end of phase 1 (before phi1a opens) and of phase 2
-meas tran xp_1 find v(xp) at=3.370u
-meas tran xn_1 find v(xn) at=3.370u
-meas tran outp_1 find v(outp) at=3.370u
-meas tran outn_1 find v(outn) at=3.370u
-meas tran cmfb_1 find v(vcmfb) at=3.370u
-meas tran xp_2 find v(xp) at=3.930u
-meas tran xn_2 find v(xn) at=3.930u
-meas tran outp_2 find v(outp) at=3.930u
-meas tran outn_2 find v(outn) at=3.930u
-meas tran cmfb_2 find v(vcmfb) at=3.930u
+* Read the eighth sample at the end of phase 1 (before phi1a opens) and of phase 2
+meas tran xp_1 find v(xp) at=7.650u
+meas tran xn_1 find v(xn) at=7.650u
+meas tran outp_1 find v(outp) at=7.650u
+meas tran outn_1 find v(outn) at=7.650u
+meas tran cmfb_1 find v(vcmfb) at=7.650u
+meas tran xp_2 find v(xp) at=8.212u
+meas tran xn_2 find v(xn) at=8.212u
+meas tran outp_2 find v(outp) at=8.212u
+meas tran outn_2 find v(outn) at=8.212u
+meas tran cmfb_2 find v(vcmfb) at=8.212u
 let common_1 = (xp_1 + xn_1) / 2
 let common_2 = (xp_2 + xn_2) / 2
 set xp_1 = "$&xp_1"
@@ -75,6 +62,7 @@ set outn_2 = "$&outn_2"
 set cmfb_2 = "$&cmfb_2"
 set common_1 = "$&common_1"
 set common_2 = "$&common_2"
+delete all
 
 * Phase 1: phi1 and phi1a closed
 alter vunit1 dc = 1
@@ -89,7 +77,9 @@ let deviation[1] = abs(v(xn) - $xn_1)
 let deviation[2] = abs(v(outp) - $outp_1)
 let deviation[3] = abs(v(outn) - $outn_1)
 let deviation[4] = abs(v(vcmfb) - $cmfb_1)
-let worst = max(deviation) * 1000
+let worst = vecmax(deviation) * 1000
+echo "phase 1 transient: xp $xp_1 xn $xn_1 outp $outp_1 outn $outn_1 vcmfb $cmfb_1"
+echo "phase 1 op point:  xp $&v(xp) xn $&v(xn) outp $&v(outp) outn $&v(outn) vcmfb $&v(vcmfb)"
 echo "op_error_phi1_mv = $&worst"
 if worst <= 20
   noise v(charge) vsp dec 20 1k 10G
@@ -112,7 +102,9 @@ let deviation[1] = abs(v(xn) - $xn_2)
 let deviation[2] = abs(v(outp) - $outp_2)
 let deviation[3] = abs(v(outn) - $outn_2)
 let deviation[4] = abs(v(vcmfb) - $cmfb_2)
-let worst = max(deviation) * 1000
+let worst = vecmax(deviation) * 1000
+echo "phase 2 transient: xp $xp_2 xn $xn_2 outp $outp_2 outn $outn_2 vcmfb $cmfb_2"
+echo "phase 2 op point:  xp $&v(xp) xn $&v(xn) outp $&v(outp) outn $&v(outn) vcmfb $&v(vcmfb)"
 echo "op_error_phi2_mv = $&worst"
 if worst <= 20
   noise v(outp, outn) vsp dec 20 1k 10G

@@ -1,6 +1,5 @@
 * Howcap supply rejection bench
-.param treset=250n
-.include benches/stage.inc
+.include benches/core.inc
 
 * 20 mV amplitude at 100 kHz on the analog supply
 Vavdd avdd 0 sin({vdd} 20m 100k 0 0)
@@ -15,23 +14,18 @@ Vsn sn 0 0.9
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(sample) v(half) v(avdd)
+save v(outp) v(outn) v(avdd)
 tran 0.5n 13.25u 0 2n
 let vdiff = v(outp) - v(outn)
 let vsupply = v(avdd)
 
-* Record samples 5 to 14, one ripple period
+* Record samples 5 to 14 at their strobes, one ripple period
 let index = 5
 while index <= 14
-  let strobe = -1
-  meas tran strobe when v(sample)=v(half) fall=$&index
-  if strobe < 0
-    echo "strobe $&index not found"
-    break
-  end
+  let strobe = 1.1884e-6 + (index - 1) * 1e-6
   meas tran vout find vdiff at=$&strobe
   meas tran supply find vsupply at=$&strobe
-  echo "sample index=$&index time=$&strobe vout=$&vout avdd=$&supply"
+  echo "sample: index=$&index time=$&strobe vout=$&vout avdd=$&supply"
   let index = index + 1
 end
 .endc

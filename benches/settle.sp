@@ -9,8 +9,6 @@ Vdvdd dvdd 0 {dvdd}
 Vsp sp 0 pwl(0 0.825 4.481u 0.825 4.482u 0.975)
 Vsn sn 0 pwl(0 0.975 4.481u 0.975 4.482u 0.825)
 
-.options reltol=1e-4 method=gear
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(half) v(xdut.phi2)
@@ -21,9 +19,9 @@ let vdiff = v(outp) - v(outn)
 let rise_step = -1
 let rise_held = -1
 let fall_step = -1
-meas tran rise_step when v(xdut.phi2)=v(half) rise=5
-meas tran rise_held when v(xdut.phi2)=v(half) rise=9
-meas tran fall_step when v(xdut.phi2)=v(half) fall=5
+meas tran rise_step when v(xdut.phi2)=v(half) rise=5 td=300n
+meas tran rise_held when v(xdut.phi2)=v(half) rise=9 td=300n
+meas tran fall_step when v(xdut.phi2)=v(half) fall=5 td=300n
 if rise_step > 0 and rise_held > rise_step and fall_step > rise_step
   let at_step = rise_step + 400n
   let at_held = rise_held + 400n

@@ -9,8 +9,6 @@ Vdvdd dvdd 0 {dvdd}
 Vsp sp 0 sin(0.9 0.075 62.5k 0 0)
 Vsn sn 0 sin(0.9 -0.075 62.5k 0 0)
 
-.options reltol=1e-4 method=gear
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(sample) v(half) v(sp) v(sn) v(xdut.phi2)
@@ -23,21 +21,29 @@ let bad = 0
 while index <= 20
   let strobe = -1
   let vout = -99
-  meas tran strobe when v(sample)=v(half) fall=$&index
+  meas tran strobe when v(sample)=v(half) fall=$&index td=300n
   meas tran vout find vdiff at=$&strobe
   if strobe < 0 or vout < -90
     let bad = bad + 1
   end
-  echo "sample index=$&index time=$&strobe vout=$&vout"
+  echo "sample: index=$&index time=$&strobe vout=$&vout"
   let index = index + 1
 end
 
 * Time from the last strobe to the end of phase 2
 let phi2_fall = -1
-meas tran phi2_fall when v(xdut.phi2)=v(half) fall=20
+meas tran phi2_fall when v(xdut.phi2)=v(half) fall=20 td=300n
 if bad = 0 and phi2_fall > strobe
   let lead = (phi2_fall - strobe) * 1e9
   echo "strobe_lead_ns = $&lead"
+end
+
+* Show how far the output moves once the Q switches open, at the end of cycle 15
+if bad = 0 and phi2_fall > strobe
+  let late = phi2_fall + 60n
+  meas tran vlate find vdiff at=$&late
+  let drift = abs(vlate - vout) * 1000
+  echo "open_loop_drift_mv = $&drift"
 end
 
 * Write the source for the delay fit

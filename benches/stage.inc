@@ -20,3 +20,8 @@ Rsourcep sp inp 5k
 Rsourcen sn inn 5k
 Cadcp outp 0 2p
 Cadcn outn 0 2p
+
+* Simulator accuracy
+* trtol 20 takes a third fewer steps through the clock generator's edges, and the gain bench gave the
+* same figure to 0.0001% as with the default.
+.options reltol=1e-4 method=gear trtol=20

@@ -10,8 +10,6 @@ Vdvdd dvdd 0 pwl(0 0 1u {dvdd})
 Vsp sp 0 0.9625
 Vsn sn 0 0.8375
 
-.options reltol=1e-4 method=gear
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(sample) v(half) v(sp) v(sn)
@@ -27,7 +25,7 @@ let found = 0
 let last_bad = 0
 while index <= 40
   let strobe = -1
-  meas tran strobe when v(sample)=v(half) fall=$&index
+  meas tran strobe when v(sample)=v(half) fall=$&index td=1.8u
   if strobe < 0
     break
   end
@@ -37,7 +35,7 @@ while index <= 40
   meas tran vincm find vsource_common at=$&strobe
   let error = abs(vout - 4 * vin)
   let shift = abs(vcm - vincm)
-  echo "sample index=$&index time=$&strobe vout=$&vout vcm=$&vcm"
+  echo "sample: index=$&index time=$&strobe vout=$&vout vcm=$&vcm"
   if error > 0.012 or shift > 0.03
     let last_bad = index
   end
@@ -48,7 +46,7 @@ end
 * Count sample periods from power-up to the first strobe of the valid run
 if found >= last_bad + 4
   let first_valid = last_bad + 1
-  meas tran valid_time when v(sample)=v(half) fall=$&first_valid
+  meas tran valid_time when v(sample)=v(half) fall=$&first_valid td=1.8u
   let samples = ceil(valid_time / 1u)
   echo "samples_to_valid = $&samples"
 else

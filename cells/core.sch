@@ -7,7 +7,8 @@ E {}
 T {Howcap analog core} -200 -400 0 0 0.6 0.6 {}
 T {Wire loads are estimates until the blocks are drawn: X 20 fF of routing to the OTA gates;
 R 4 x 9 fF of MIM bottom plate (metal3 over substrate) plus 10 fF of routing;
-Q and the C4 side of each output 9 fF of bottom plate plus 10 fF; P 15 fF of routing;
+Q and the C4 side of each output 9 fF of bottom plate plus 10 fF; P 15 fF of routing plus
+the bottom plates of the 18 dummies tied to it, 162 fF;
 outputs 50 fF of routing to the ADC, the CMFB and the array.} -200 -330 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=avdd}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=avss}
@@ -122,10 +123,10 @@ C {lab_pin.sym} 320 1030 0 0 {name=l86 lab=avss}
 C {capa.sym} 400 1000 0 0 {name=Cwqn value=19f m=1}
 C {lab_pin.sym} 400 970 0 0 {name=l87 lab=qn}
 C {lab_pin.sym} 400 1030 0 0 {name=l88 lab=avss}
-C {capa.sym} 480 1000 0 0 {name=Cwpp value=15f m=1}
+C {capa.sym} 480 1000 0 0 {name=Cwpp value=177f m=1}
 C {lab_pin.sym} 480 970 0 0 {name=l89 lab=pp}
 C {lab_pin.sym} 480 1030 0 0 {name=l90 lab=avss}
-C {capa.sym} 560 1000 0 0 {name=Cwpn value=15f m=1}
+C {capa.sym} 560 1000 0 0 {name=Cwpn value=177f m=1}
 C {lab_pin.sym} 560 970 0 0 {name=l91 lab=pn}
 C {lab_pin.sym} 560 1030 0 0 {name=l92 lab=avss}
 C {capa.sym} 640 1000 0 0 {name=Cwoutp value=59f m=1}

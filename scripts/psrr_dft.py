@@ -45,7 +45,7 @@ def rejection(records):
 def main():
     try:
         folder = benchlog.run_dir()
-        records = benchlog.read_records(os.path.join(folder, "run.log"), "sample",
+        records = benchlog.read_records(os.path.join(folder, "run.log"), "sample:",
                                         ["time", "vout", "avdd"], count=SAMPLES)
         print(f"transforming {len(records)} samples")
         rejection_db, floor_db = rejection(records)

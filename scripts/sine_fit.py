@@ -8,6 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlog  # noqa: E402
 
 GAIN = 4.0
+SAMPLES = 16
 FULL_SCALE = 1.2
 MAX_DELAY = 100e-9
 DELAY_STEP = 0.1e-9
@@ -48,7 +49,8 @@ def fit(samples, input_rows):
 def main():
     try:
         folder = benchlog.run_dir()
-        records = benchlog.read_records(os.path.join(folder, "run.log"), "sample", ["time", "vout"])
+        records = benchlog.read_records(os.path.join(folder, "run.log"), "sample:", ["time", "vout"],
+                                        count=SAMPLES)
         input_rows = benchlog.read_table(os.path.join(folder, "sine_input.txt"), 2)
         samples = [(record["time"], record["vout"]) for record in records]
         print(f"fitting {len(samples)} samples against {len(input_rows)} input points")

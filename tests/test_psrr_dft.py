@@ -10,7 +10,7 @@ RIPPLE = 20e-3
 
 def sample_log(output_bins, count=COUNT, spacing=1e-6, supply=RIPPLE):
     """Samples of one ripple period; OUTPUT_BINS maps a bin to its output amplitude."""
-    lines = ["Circuit: psrr test\n"]
+    lines = ["Circuit: psrr test\n", "sample                             1.8\n"]
     for index in range(count):
         t = 5e-6 + index * spacing
         if index == count - 1 and spacing != 1e-6:
@@ -19,7 +19,7 @@ def sample_log(output_bins, count=COUNT, spacing=1e-6, supply=RIPPLE):
         avdd = 1.8 + supply * math.sin(phase + 0.3)
         vout = 1.5e-3 + sum(amplitude * math.sin(bin_index * phase + 0.7 * bin_index)
                             for bin_index, amplitude in output_bins.items())
-        lines.append(f"sample index={index + 5} time={t:.9e} vout={vout:.12e} avdd={avdd:.12e}\n")
+        lines.append(f"sample: index={index + 5} time={t:.9e} vout={vout:.12e} avdd={avdd:.12e}\n")
     return "".join(lines)
 
 

@@ -21,11 +21,12 @@ def input_table():
 
 def sample_log(delay, gain=4.0, errors=None, count=16):
     errors = errors or {}
-    lines = ["ngspice output before the samples\n"]
+    # The operating-point listing names the node sample too, which is no record.
+    lines = ["ngspice output before the samples\n", "sample                             1.8\n"]
     for index in range(count):
         t = START + index * 1e-6
         vout = gain * source(t - delay) + errors.get(index, 0.0)
-        lines.append(f"sample index={index + 5} time={t:.9e} vout={vout:.9e}\n")
+        lines.append(f"sample: index={index + 5} time={t:.9e} vout={vout:.9e}\n")
     return "".join(lines)
 
 
@@ -97,6 +98,12 @@ class SineFitTest(unittest.TestCase):
         result, figures = self.run_fit(sample_log(40e-9), table=case("garbled_table.txt"))
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("error_pct_fs", figures)
+
+    def test_short_record_fails(self):
+        print("sine fit: 15 samples instead of 16")
+        result, figures = self.run_fit(sample_log(40e-9, count=15))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("expected 16", result.stderr)
 
     def test_no_samples_fails(self):
         print("sine fit: a log without samples")

@@ -18,6 +18,15 @@ Bphi1a phi1a 0 v = (v(unit1a) + v(unitreset) - v(unit1a) * v(unitreset)) * v(dvd
 Bphi2 phi2 0 v = v(unit2) * v(dvdd)
 Bphi2a phi2a 0 v = (v(unit2a) + v(unitreset) - v(unit2a) * v(unitreset)) * v(dvdd)
 
+* CMFB start
+* A steady-state figure needs the CMFB settled, which from vcmfb at 0 V takes about eight samples.
+* During reset a switch holds vcmfb at the level its capacitors settle to, vcmb plus the output
+* common mode less the input's, and then opens for good. It is open in .op and .noise.
+Vcmfbhold cmfbhold 0 dc 0 pwl(0 1 200n 1 201n 0)
+Bcmfbstart cmfbstart 0 v = v(xdut.vcmb) + (v(outp) + v(outn)) / 2 - (v(inp) + v(inn)) / 2
+Scmfbstart cmfbstart vcmfb cmfbhold 0 start_switch
+.model start_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
+
 * Bias current from a reference supply of its own
 Vreference reference 0 {vdd}
 Ibias reference ibias 20u

@@ -15,7 +15,7 @@ Vsn sn 0 0.9
 .control
 set num_threads=1
 save v(outp) v(outn) v(avdd)
-tran 0.5n 13.25u 0 2n
+tran 0.5n 14.25u 0 2n
 let vdiff = v(outp) - v(outn)
 let vsupply = v(avdd)
 

@@ -19,14 +19,15 @@ let vcommon = (v(outp) + v(outn)) / 2
 let vsource = v(sp) - v(sn)
 let vsource_common = (v(sp) + v(sn)) / 2
 
-* Mark every strobe whose output is off by more than 1% of 1.2 V or 30 mV of common mode
+* Mark every one of the 24 strobes whose output is off by more than 1% of 1.2 V or 30 mV of common mode
 let index = 1
 let found = 0
 let last_bad = 0
-while index <= 40
+while index <= 24
   let strobe = -1
   meas tran strobe when v(sample)=v(half) fall=$&index td=1.8u
   if strobe < 0
+    echo "strobe $&index not found"
     break
   end
   meas tran vout find vdiff at=$&strobe
@@ -44,7 +45,7 @@ while index <= 40
 end
 
 * Count sample periods from power-up to the first strobe of the valid run
-if found >= last_bad + 4
+if found = 24 and found >= last_bad + 4
   let first_valid = last_bad + 1
   meas tran valid_time when v(sample)=v(half) fall=$&first_valid td=1.8u
   let samples = ceil(valid_time / 1u)

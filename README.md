@@ -1,0 +1,77 @@
+# Howcap
+
+Howcap is a fully differential capacitive-reset switched-capacitor gain stage for the rail and shunt sense path of a power-management chip on SKY130. It amplifies a differential input of up to 0.3 V peak-to-peak at a 0.9 V common mode by 4, at 1 MS/s from a 1.8 V supply (1.62 to 1.98 V, -40 to 125 C), and drives the chip's SAR ADC with 1.2 V peak-to-peak at the input common mode.
+
+During reset the OTA's output is held near its last value by a capacitor in its feedback path, while the OTA's offset is stored on the input capacitors. The OTA therefore never slews from zero each sample, and neither its offset nor its 1/f noise is amplified. Sampling is delay-free: the output valid at the end of phase 2 belongs to the input of the same phase 2.
+
+```
+            +----------- clkgen (SystemVerilog, sky130_fd_sc_hd) <-- clk 16 MHz, rst_n
+            | phi1 phi1a phi2 phi2a                         +--> sample (ADC strobe)
+            v
+ inp,inn --> switches --R,Q,P--> caparray --X+,X---> ota --> outp,outn --> ADC (2 pF each)
+   |            ^                                     ^  |
+   |            +---------- outp,outn ----------------|--+
+   +--(reference, phi1)--> cmfb <---------------------+  (vcmfb)
+ ibias 20 uA --> bias --> vbn vbnc vbp vbpc vicm vcmb --> ota, cmfb, switches
+```
+
+## Results
+
+Every figure below comes from the transistor-level schematics with estimated wire loads, simulated in ngspice by `signoff`. No block is drawn yet, so no figure comes from an extracted layout, and the behavioural model does not exist yet. Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
+
+<!-- results begin -->
+<!-- results end -->
+
+## Commands
+
+You need the SKY130A PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Yosys with `read_slang`, Python 3 and `signoff` on the path.
+
+| Command | What it does |
+|---|---|
+| `make` | Netlists the schematics into `build/cells/`, synthesises the clock generator onto sky130_fd_sc_hd into `build/clkgen/`, and runs the sine bench at the typical corner, printing its figures |
+| `make test` | Runs `.ci/run`: installs what the build uses, builds from source, runs the script tests and `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and ends with a line `N passed, N failed` |
+
+## Sign-off
+
+`signoff` is a tool that this project needs and does not contain. It judges every row of the specification from the project's own benches at the corners of the locked limits file, and its last line is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off. While you design, `signoff sim signoff/howcap.toml BENCH --corner tt` runs one bench at one corner.
+
+## Ports
+
+| Port | Direction | Range | Description |
+|---|---|---|---|
+| avdd, avss | supply | 1.62 to 1.98 V | Analog supply |
+| dvdd, dvss | supply | 1.62 to 1.98 V | Clock generator and switch drivers |
+| inp, inn | input | 0.75 to 1.05 V | Up to 0.3 V peak-to-peak differential at 0.9 V, from 5 kOhm |
+| outp, outn | output | 0.6 to 1.2 V | 1.2 V peak-to-peak differential at the input common mode, 2 pF each |
+| clk | input | dvdd | 16 MHz master clock |
+| rst_n | input | dvdd | Synchronous reset of the clock generator, active low |
+| ibias | input | | 20 uA into the bias block |
+| sample | output | dvdd | ADC strobe: the ADC samples on its falling edge |
+
+## Clocking
+
+One sample is 16 master cycles of 62.5 ns. Cycle 0 begins at the first rising edge of `clk` that samples `rst_n` high. While `rst_n` is low, phi1, phi1a and phi2a are high and every capacitor plate sits on vicm.
+
+| Signal | High in cycles | Note |
+|---|---|---|
+| phi1 | 0 to 6 | reset: R and Q on vicm, P on X |
+| phi1a | 0 to 5 | opens P from X first |
+| phi2 | 8 to 14 | amplify: R on the input, Q on the output |
+| phi2a | 8 to 13 | opens P from vicm first |
+| sample | falling edge in cycle 8 to falling edge in cycle 14 | falls 406.25 ns after phi2 rises |
+
+The ADC must sample on the fall of `sample`. Once phi2 falls the OTA has no feedback until phi1a closes, and its output moves by up to 0.8 V in the gap (see `doc/notes/stage-open-loop-gaps.md`).
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `cells/` | xschem schematics and symbols: `ota`, `cmfb`, `bias`, `switches`, `caparray`, the analog `core` and the stage `howcap` |
+| `rtl/` | The clock generator `clkgen.sv` and its Yosys script |
+| `benches/` | ngspice decks, one a row bench, and the stage and core fixtures they include |
+| `scripts/` | Measurement scripts of the sine, psrr and noise benches, the gate-netlist writer and small generators |
+| `signoff/` | The sign-off configuration, the copy of the locked limits and the pending list |
+| `tests/` | Tests of the scripts, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `doc/` | The design review table and notes on each design failure met |
+
+The sine, psrr and noise benches run a script after ngspice: the sine bench fits one constant delay of at most 100 ns between four times the input and the output, the psrr bench takes the DFT of one ripple period of output samples, and the noise bench integrates the phase-1 charge noise of X and the phase-2 output noise over 1 kHz to 10 GHz. Noise is an estimate from `.noise`, because ngspice has no periodic noise analysis. The offset and psrr benches run 20 mismatch seeds each and drive the four phases from pulse sources with the clock generator's measured timing into the real phase drivers, in place of the clock generator's transistors, to keep the run time down.

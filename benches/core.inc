@@ -25,7 +25,7 @@ Bphi2a phi2a 0 v = (v(unit2a) + v(unitreset) - v(unit2a) * v(unitreset)) * v(dvd
 Vcmfbhold cmfbhold 0 dc 0 pwl(0 1 200n 1 201n 0)
 Bcmfbstart cmfbstart 0 v = v(xdut.vcmb) + (v(outp) + v(outn)) / 2 - (v(inp) + v(inn)) / 2
 Scmfbstart cmfbstart vcmfb cmfbhold 0 start_switch
-.model start_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
+.model start_switch sw vt=0.5 vh=0 ron=1k roff=1e15
 
 * Bias current from a reference supply of its own
 Vreference reference 0 {vdd}

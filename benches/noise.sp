@@ -15,7 +15,7 @@ Vsn sn 0 dc 0.9 ac -0.5
 * steady state, vcmb plus the output common mode less the input's. The paths are switched out during
 * the transient, where a 1e9 H inductor would carry its initial current throughout.
 Vdcpath dcpath 0 dc 1 pwl(0 0 1 0)
-.model dcpath_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
+.model dcpath_switch sw vt=0.5 vh=0 ron=1 roff=1e15
 Vxcm xcm 0 dc 0.7
 Bxp xdcp 0 v = v(xcm) + 0.09 * (v(outp) - v(outn))
 Bxn xdcn 0 v = v(xcm) - 0.09 * (v(outp) - v(outn))

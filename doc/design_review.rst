@@ -121,15 +121,18 @@ row of the specification fails as planned.
        loop
      - The stage exported no phase, so an ADC counting from the release of
        rst_n could be one cycle late. Sampling at the fall of phi2 races the Q
-       switch: with the loop open, a 1 mV disturbance on X moves the output by
-       about 0.16 mV/ns, 0.8% of 1.2 V by the end of cycle 15.
+       switch, after which the OTA has no feedback. The case estimated a drift
+       of 10 mV by the end of cycle 15. The sine bench measured 0.47 to 0.82 V
+       there on the schematic at the four corners, because the OTA slews open
+       loop.
      - blocks
      - The clock generator exports ``sample``, which falls on the falling clock
        edge in cycle 14, 406.25 ns after phi2 rises and 31.25 ns before it
-       falls. Cycle 0 is defined as beginning at the first rising clock edge
-       that samples rst_n high. The ADC samples on the fall of ``sample``, and
-       every stage bench reads the output there.
-     - Row ``sample_strobe_lead`` (sine bench), every corner
+       falls. Cycle 0 begins at the first rising clock edge that samples rst_n
+       high. The ADC samples on the fall of ``sample``, and every stage bench
+       reads the output there.
+     - Row ``sample_strobe_lead`` (sine bench, 31.2 to 31.3 ns at the four
+       corners), every corner
 
 The review also worked through recovery from an over-range input, leakage on X
 and P after a long reset at 125 C, the injection of the advanced-phase switches

@@ -74,4 +74,6 @@ The ADC must sample on the fall of `sample`. Once phi2 falls the OTA has no feed
 | `tests/` | Tests of the scripts, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `doc/` | The design review table and notes on each design failure met |
 
-The sine, psrr and noise benches run a script after ngspice: the sine bench fits one constant delay of at most 100 ns between four times the input and the output, the psrr bench takes the DFT of one ripple period of output samples, and the noise bench integrates the phase-1 charge noise of X and the phase-2 output noise over 1 kHz to 10 GHz. Noise is an estimate from `.noise`, because ngspice has no periodic noise analysis. The offset and psrr benches run 20 mismatch seeds each and drive the four phases from pulse sources with the clock generator's measured timing into the real phase drivers, in place of the clock generator's transistors, to keep the run time down.
+The sine, psrr and noise benches run a script after ngspice: the sine bench fits one constant delay of at most 100 ns between four times the input and the output, the psrr bench takes the DFT of one ripple period of output samples, and the noise bench integrates the phase-1 charge noise of X and the phase-2 output noise over 1 kHz to 10 GHz. Noise is an estimate from `.noise`, because ngspice has no periodic noise analysis.
+
+The sine, start-up, gain, settle and current benches run the whole stage with the clock generator as kit-cell transistors. The offset, psrr and noise benches use the analog core alone and drive the four phases from pulse sources with the clock generator's measured timing into the real phase drivers, to keep the 20-seed runs short. The loop benches do the same with their own pulse sources, and break the loop at the OTA outputs.

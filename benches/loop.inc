@@ -76,6 +76,9 @@ lcm cmdrive vcmfb 1Meg
 
 .control
 set num_threads=1
+
+* Declare before the first analysis
+* Vectors made here live in the const plot and stay visible from every later plot.
 let limit_mv = 20
 let found = 0
 let k = 1

@@ -4,12 +4,15 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEM_RC = cells/xschemrc
 LEAVES = ota cmfb bias switches caparray
+LAYOUTS = ota cmfb
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 NETLISTS = $(foreach cell,$(LEAVES) core howcap,build/cells/$(cell).spice)
 CONFIG = signoff/howcap.toml
 
-.PHONY: all netlists clkgen main check test ci clean
+.PHONY: all netlists clkgen layout pictures main check test ci clean
 
-all: netlists clkgen main
+all: netlists clkgen layout main
 
 netlists: $(NETLISTS)
 
@@ -24,6 +27,21 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 build/cells/core.spice: $(foreach cell,$(LEAVES),cells/$(cell).sch cells/$(cell).sym)
 build/cells/howcap.spice: cells/core.sch cells/core.sym $(foreach cell,$(LEAVES),cells/$(cell).sch cells/$(cell).sym) cells/clkgen.sym
 
+# Draw the layouts with Magic's device generators
+layout: $(foreach cell,$(LAYOUTS),build/layout/$(cell).gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 \
+	  || { tail -n 20 $*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no layout for $*"; tail -n 20 build/layout/$*.log; exit 1; }
+
+# Render the layout pictures committed in doc/
+pictures: $(foreach cell,$(LAYOUTS),doc/$(cell)-layout.png)
+
+doc/%-layout.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_KLAYOUT) scripts/layout_png.py $< $@
+
 # Synthesise the clock generator onto kit cells
 clkgen: build/clkgen/clkgen.spice
 
@@ -34,7 +52,7 @@ build/clkgen/clkgen.spice: rtl/clkgen.sv rtl/synth.ys scripts/gates_to_spice.py
 	mv $@.tmp $@
 
 # Main job: the sine bench at the typical corner
-main: netlists clkgen
+main: netlists clkgen layout
 	signoff sim $(CONFIG) sine --corner tt
 
 # Unit tests of the measurement scripts
@@ -49,7 +67,7 @@ else
 	bash .ci/run
 endif
 
-ci: netlists clkgen check
+ci: netlists clkgen layout check
 	bash scripts/ci_signoff.sh
 
 clean:

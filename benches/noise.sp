@@ -1,4 +1,5 @@
 * Howcap noise bench
+.param treset=250n
 .include benches/core.inc
 
 Vavdd avdd 0 {vdd}
@@ -69,6 +70,7 @@ alter vunit1 dc = 1
 alter vunit1a dc = 1
 alter vunit2 dc = 0
 alter vunit2a dc = 0
+alter vunit2h dc = 0
 alter vxcm dc = $common_1
 op
 let deviation = vector(5)
@@ -94,6 +96,7 @@ alter vunit1 dc = 0
 alter vunit1a dc = 0
 alter vunit2 dc = 1
 alter vunit2a dc = 1
+alter vunit2h dc = 1
 alter vxcm dc = $common_2
 op
 let deviation = vector(5)

@@ -1,5 +1,8 @@
 OTA open-loop gain, bandwidth and output swing
 
+* Bias block, which is not a listed cell of the OTA's own configuration
+.include build/cells/bias.spice
+
 * Supplies and the 20 uA bias input
 vavdd avdd 0 {vdd}
 vavss avss 0 0

@@ -1,4 +1,5 @@
 * Howcap supply rejection bench
+.param treset=250n
 .include benches/core.inc
 
 * 20 mV amplitude at 100 kHz on the analog supply

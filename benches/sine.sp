@@ -30,17 +30,12 @@ while index <= 20
   let index = index + 1
 end
 
-* Time from the last strobe to the end of phase 2, and how far the output moves once the Q
-* switches open, at the end of cycle 15
+* Time from the last strobe to the end of phase 2, where the CMFB releases the outputs
 let phi2_fall = -1
 meas tran phi2_fall when v(xdut.phi2)=v(half) fall=20 td=300n
 if bad = 0 and phi2_fall > strobe
   let lead = (phi2_fall - strobe) * 1e9
   echo "strobe_lead_ns = $&lead"
-  let late = phi2_fall + 60n
-  meas tran vlate find vdiff at=$&late
-  let drift = abs(vlate - vout) * 1000
-  echo "open_loop_drift_mv = $&drift"
 end
 
 * Write the source for the delay fit

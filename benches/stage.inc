@@ -22,6 +22,6 @@ Cadcp outp 0 2p
 Cadcn outn 0 2p
 
 * Simulator accuracy
-* trtol 20 takes a third fewer steps through the clock generator's edges, and the gain bench gave the
-* same figure to 0.0001% as with the default.
-.options reltol=1e-4 method=gear trtol=20
+* Keep trtol at the default of 7. From trtol 20 up, a step through a clock edge can flip the
+* clock generator's flip-flops before their clock moves, and the counter skips a state at ff, 1.62 V, 125 C.
+.options reltol=1e-4 method=gear trtol=7

@@ -1,31 +1,34 @@
 * Howcap start-up bench
-.param treset=1.75u
+.param treset=3.25u
 .include benches/stage.inc
 
-* Supplies ramp from 0 in 1 us, and every node starts at 0
+* Supplies ramp from 0 in 1 us, every node starts at 0, and reset is held 2.25 us beyond the ramp
 Vavdd avdd 0 pwl(0 0 1u {vdd})
 Vdvdd dvdd 0 pwl(0 0 1u {dvdd})
 
-* +0.125 V differential at 0.9 V
-Vsp sp 0 0.9625
-Vsn sn 0 0.8375
+* +0.15 V differential at 0.9 V, full scale
+Vsp sp 0 0.975
+Vsn sn 0 0.825
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(sample) v(half) v(sp) v(sn)
-tran 0.5n 26u 0 2n uic
+tran 0.5n 15.25u 0 2n uic
 let vdiff = v(outp) - v(outn)
 let vcommon = (v(outp) + v(outn)) / 2
 let vsource = v(sp) - v(sn)
 let vsource_common = (v(sp) + v(sn)) / 2
 
-* Mark every one of the 24 strobes whose output is off by more than 1% of 1.2 V or 30 mV of common mode
+* Read the 12 strobes after the release of rst_n
+let out = vector(12)
+let common = vector(12)
+let source_common = vector(12)
 let index = 1
 let found = 0
 let last_bad = 0
-while index <= 24
+while index <= 12
   let strobe = -1
-  meas tran strobe when v(sample)=v(half) fall=$&index td=1.8u
+  meas tran strobe when v(sample)=v(half) fall=$&index td=3.25u
   if strobe < 0
     echo "strobe $&index not found"
     break
@@ -34,10 +37,13 @@ while index <= 24
   meas tran vcm find vcommon at=$&strobe
   meas tran vin find vsource at=$&strobe
   meas tran vincm find vsource_common at=$&strobe
-  let error = abs(vout - 4 * vin)
-  let shift = abs(vcm - vincm)
+  let out[index - 1] = vout
+  let common[index - 1] = vcm
+  let source_common[index - 1] = vincm
   echo "sample: index=$&index time=$&strobe vout=$&vout vcm=$&vcm"
-  if error > 0.012 or shift > 0.03
+
+  * Mark a strobe off by more than 1% of 1.2 V or 30 mV of common mode
+  if abs(vout - 4 * vin) > 0.012 or abs(vcm - vincm) > 0.03
     let last_bad = index
   end
   let found = index
@@ -45,13 +51,27 @@ while index <= 24
 end
 
 * Count sample periods from power-up to the first strobe of the valid run
-if found = 24 and found >= last_bad + 4
+if found = 12 and found >= last_bad + 4
   let first_valid = last_bad + 1
-  meas tran valid_time when v(sample)=v(half) fall=$&first_valid td=1.8u
+  meas tran valid_time when v(sample)=v(half) fall=$&first_valid td=3.25u
   let samples = ceil(valid_time / 1u)
   echo "samples_to_valid = $&samples"
 else
   echo "no run of four valid samples before the end"
+end
+
+* Count samples from the release of rst_n to the first output after which every one lies within
+* 0.1% of 1.2 V of the twelfth and within 30 mV of the input common mode
+if found = 12
+  let valid_from = 13
+  let index = 11
+  while index >= 0
+    if abs(out[index] - out[11]) <= 1.2e-3 and abs(common[index] - source_common[index]) <= 0.03 and valid_from = index + 2
+      let valid_from = index + 1
+    end
+    let index = index - 1
+  end
+  echo "reset_to_valid_samples = $&valid_from"
 end
 .endc
 .end

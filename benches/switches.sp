@@ -20,6 +20,7 @@ vp2_phi1 p2_phi1 0 0
 vp2_phi1a p2_phi1a 0 0
 vp2_phi2 p2_phi2 0 {dvdd}
 vp2_phi2a p2_phi2a 0 {dvdd}
+vp2_phi2h p2_phi2h 0 {dvdd}
 vp2_rp p2_rp signal {delta}
 vp2_rn p2_rn signal {delta}
 vp2_qp p2_qp signal {delta}
@@ -27,13 +28,14 @@ vp2_qn p2_qn signal {delta}
 vp2_pp p2_pp common {delta}
 vp2_pn p2_pn common {delta}
 xphase2 dvdd dvss avdd avss signal signal p2_rp p2_rn p2_qp p2_qn p2_pp p2_pn common common signal signal common
-+ p2_phi1 p2_phi1a p2_phi2 p2_phi2a p2_p1 p2_p1b p2_p2 p2_p2b switches
++ p2_phi1 p2_phi1a p2_phi2 p2_phi2a p2_phi2h p2_p1 p2_p1b p2_p2 p2_p2b switches
 
 * Phase 1 copy: R and Q to vicm, P to X
 vp1_phi1 p1_phi1 0 {dvdd}
 vp1_phi1a p1_phi1a 0 {dvdd}
 vp1_phi2 p1_phi2 0 0
 vp1_phi2a p1_phi2a 0 0
+vp1_phi2h p1_phi2h 0 0
 vp1_rp p1_rp common {delta}
 vp1_rn p1_rn common {delta}
 vp1_qp p1_qp common {delta}
@@ -41,9 +43,10 @@ vp1_qn p1_qn common {delta}
 vp1_pp p1_pp xlevel {delta}
 vp1_pn p1_pn xlevel {delta}
 xphase1 dvdd dvss avdd avss rest rest p1_rp p1_rn p1_qp p1_qn p1_pp p1_pn xlevel xlevel rest rest common
-+ p1_phi1 p1_phi1a p1_phi2 p1_phi2a p1_p1 p1_p1b p1_p2 p1_p2b switches
++ p1_phi1 p1_phi1a p1_phi2 p1_phi2a p1_phi2h p1_p1 p1_p1b p1_p2 p1_p2b switches
 
 * Clocked copy with the array: phases from kit buffers with 1 ns input edges
+* Reset until 100 ns, phase 1 to 475 ns, phase 2 from 537.5 ns, and phi2h hands over to phi1 at 1100 ns.
 vclocked_vicm clocked_vicm 0 0.65
 vclocked_in clocked_in 0 0.9
 vmeter_xp clocked_xp clocked_vicm 0
@@ -52,15 +55,17 @@ vmeter_outp clocked_outp clocked_in 0
 vmeter_outn clocked_outn clocked_in 0
 vsource_phi1 source_phi1 0 pwl(0 {dvdd} 475n {dvdd} 476n 0 1100n 0 1101n {dvdd})
 vsource_phi1a source_phi1a 0 pwl(0 {dvdd} 412.5n {dvdd} 413.5n 0 1100n 0 1101n {dvdd})
-vsource_phi2 source_phi2 0 pwl(0 0 537.5n 0 538.5n {dvdd} 975n {dvdd} 976n 0)
+vsource_phi2 source_phi2 0 pwl(0 {dvdd} 100n {dvdd} 101n 0 537.5n 0 538.5n {dvdd} 975n {dvdd} 976n 0)
+vsource_phi2h source_phi2h 0 pwl(0 0 537.5n 0 538.5n {dvdd} 1100n {dvdd} 1101n 0)
 vsource_phi2a source_phi2a 0 pwl(0 {dvdd} 100n {dvdd} 101n 0 537.5n 0 538.5n {dvdd} 912.5n {dvdd} 913.5n 0)
 xbuffer_phi1 source_phi1 dvss dvss dvdd dvdd clocked_phi1 sky130_fd_sc_hd__buf_1
 xbuffer_phi1a source_phi1a dvss dvss dvdd dvdd clocked_phi1a sky130_fd_sc_hd__buf_1
 xbuffer_phi2 source_phi2 dvss dvss dvdd dvdd clocked_phi2 sky130_fd_sc_hd__buf_1
 xbuffer_phi2a source_phi2a dvss dvss dvdd dvdd clocked_phi2a sky130_fd_sc_hd__buf_1
+xbuffer_phi2h source_phi2h dvss dvss dvdd dvdd clocked_phi2h sky130_fd_sc_hd__buf_1
 xclocked dvdd dvss avdd avss clocked_in clocked_in clocked_rp clocked_rn clocked_qp clocked_qn clocked_pp clocked_pn
 + clocked_xp clocked_xn clocked_in clocked_in clocked_vicm
-+ clocked_phi1 clocked_phi1a clocked_phi2 clocked_phi2a clocked_p1 clocked_p1b clocked_p2 clocked_p2b switches
++ clocked_phi1 clocked_phi1a clocked_phi2 clocked_phi2a clocked_phi2h clocked_p1 clocked_p1b clocked_p2 clocked_p2b switches
 xarray clocked_rp clocked_rn clocked_qp clocked_qn clocked_pp clocked_pn clocked_xp clocked_xn
 + clocked_outp clocked_outn caparray
 
@@ -157,8 +162,8 @@ else
 end
 
 * Run one sample of the phases
-save clocked_phi1 clocked_phi2 clocked_phi1a clocked_phi2a clocked_p1 clocked_p1b clocked_p2 clocked_p2b
-+ xclocked.p1a xclocked.p2a vmeter_xp#branch vmeter_outp#branch dvdd
+save clocked_phi1 clocked_phi2 clocked_phi1a clocked_phi2a clocked_phi2h clocked_p1 clocked_p1b clocked_p2 clocked_p2b
++ xclocked.p1a xclocked.p2a xclocked.p2h xclocked.p2hb vmeter_xp#branch vmeter_outp#branch dvdd
 + clocked_rp clocked_rn clocked_qp clocked_qn clocked_pp clocked_pn clocked_vicm
 option noinit
 tran 0.05n 1150n
@@ -166,52 +171,58 @@ let half = v(dvdd)[0] / 2
 
 * Find every driver edge
 let t_phi1_fall = -1
-let t_phi2_rise = -1
-let t_phi2_fall = -1
+let t_phi2h_rise = -1
+let t_phi2h_fall = -1
 let t_p1_fall = -1
 let t_p1b_rise = -1
 let t_p1_rise = -1
 let t_p1b_fall = -1
-let t_p2_rise = -1
-let t_p2b_fall = -1
-let t_p2_fall = -1
-let t_p2b_rise = -1
+let t_p2h_rise = -1
+let t_p2hb_fall = -1
+let t_p2h_fall = -1
+let t_p2hb_rise = -1
 let t_p1a_fall = -1
 let t_p2a_fall = -1
 meas tran t_phi1_fall when v(clocked_phi1)=$&half fall=1
-meas tran t_phi2_rise when v(clocked_phi2)=$&half rise=1
-meas tran t_phi2_fall when v(clocked_phi2)=$&half fall=1
+meas tran t_phi2h_rise when v(clocked_phi2h)=$&half rise=1
+meas tran t_phi2h_fall when v(clocked_phi2h)=$&half fall=1
 meas tran t_p1_fall when v(clocked_p1)=$&half fall=1
 meas tran t_p1b_rise when v(clocked_p1b)=$&half rise=1
 meas tran t_p1_rise when v(clocked_p1)=$&half rise=1
 meas tran t_p1b_fall when v(clocked_p1b)=$&half fall=1
-meas tran t_p2_rise when v(clocked_p2)=$&half rise=1
-meas tran t_p2b_fall when v(clocked_p2b)=$&half fall=1
-meas tran t_p2_fall when v(clocked_p2)=$&half fall=1
-meas tran t_p2b_rise when v(clocked_p2b)=$&half rise=1
+meas tran t_p2h_rise when v(xclocked.p2h)=$&half rise=1
+meas tran t_p2hb_fall when v(xclocked.p2hb)=$&half fall=1
+meas tran t_p2h_fall when v(xclocked.p2h)=$&half fall=1
+meas tran t_p2hb_rise when v(xclocked.p2hb)=$&half rise=1
 meas tran t_p1a_fall when v(xclocked.p1a)=$&half fall=1
 meas tran t_p2a_fall when v(xclocked.p2a)=$&half fall=2
 
-let found = t_phi1_fall gt 0 and t_phi2_rise gt 0 and t_phi2_fall gt 0 and t_p1_fall gt 0
-let found = found and t_p1b_rise gt 0 and t_p1_rise gt 0 and t_p1b_fall gt 0 and t_p2_rise gt 0
-let found = found and t_p2b_fall gt 0 and t_p2_fall gt 0 and t_p2b_rise gt 0
+let found = t_phi1_fall gt 0 and t_phi2h_rise gt 0 and t_phi2h_fall gt 0 and t_p1_fall gt 0
+let found = found and t_p1b_rise gt 0 and t_p1_rise gt 0 and t_p1b_fall gt 0 and t_p2h_rise gt 0
+let found = found and t_p2hb_fall gt 0 and t_p2h_fall gt 0 and t_p2hb_rise gt 0
 let found = found and t_p1a_fall gt 0 and t_p2a_fall gt 0
 if found
   let skew_a = abs(t_p1_fall - t_p1b_rise) * 1e12
   let skew_b = abs(t_p1_rise - t_p1b_fall) * 1e12
-  let skew_c = abs(t_p2_rise - t_p2b_fall) * 1e12
-  let skew_d = abs(t_p2_fall - t_p2b_rise) * 1e12
+  let skew_c = abs(t_p2h_rise - t_p2hb_fall) * 1e12
+  let skew_d = abs(t_p2h_fall - t_p2hb_rise) * 1e12
   compose skew_set values $&skew_a $&skew_b $&skew_c $&skew_d
   let skew_ps = vecmax(skew_set)
   let delay_a = (t_p1_fall - t_phi1_fall) * 1e9
-  let delay_b = (t_p2_rise - t_phi2_rise) * 1e9
-  let delay_c = (t_p2_fall - t_phi2_fall) * 1e9
+  let delay_b = (t_p2h_rise - t_phi2h_rise) * 1e9
+  let delay_c = (t_p2h_fall - t_phi2h_fall) * 1e9
   compose delay_set values $&delay_a $&delay_b $&delay_c
   let delay_ns = vecmax(delay_set)
-  let gap_ns = (t_p2_rise - t_p1_fall) * 1e9
+  let gap_ns = (t_p2h_rise - t_p1_fall) * 1e9
   echo "driver_skew_ps = $&skew_ps"
   echo "driver_delay_ns = $&delay_ns"
   echo "phase_gap_ns = $&gap_ns"
+
+* Time from the fall of p2h and the rise of p2hb to the rise of p1 at the hand-over to vicm
+  let handover_n_ps = (t_p1_rise - t_p2h_fall) * 1e12
+  let handover_p_ps = (t_p1_rise - t_p2hb_rise) * 1e12
+  echo "handover_nmos_ps = $&handover_n_ps"
+  echo "handover_pmos_ps = $&handover_p_ps"
 
 * Integrate the charge that each P switch leaves on X and on P
 * X is held at vicm, and P is read through C4 into the held output. Electrons count negative.

@@ -5,7 +5,9 @@ V {}
 S {}
 E {}
 T {Howcap analog core} -200 -400 0 0 0.6 0.6 {}
-T {Wire loads are estimates until the blocks are drawn: X 20 fF of routing to the OTA gates;
+T {Wire loads estimate the routing between blocks, which is not drawn. The OTA and the CMFB are
+simulated from their extracted layouts, which hold the wiring inside them.
+X 10 fF of routing from the array to the OTA's input pins;
 R 4 x 9 fF of MIM bottom plate (metal3 over substrate) plus 10 fF of routing;
 Q and the C4 side of each output 9 fF of bottom plate plus 10 fF; P 15 fF of routing plus
 the bottom plates of the 18 dummies tied to it, 162 fF;
@@ -23,10 +25,11 @@ C {ipin.sym} -400 -20 0 0 {name=p10 lab=phi1}
 C {ipin.sym} -400 0 0 0 {name=p11 lab=phi1a}
 C {ipin.sym} -400 20 0 0 {name=p12 lab=phi2}
 C {ipin.sym} -400 40 0 0 {name=p13 lab=phi2a}
-C {iopin.sym} -400 60 0 0 {name=p14 lab=xp}
-C {iopin.sym} -400 80 0 0 {name=p15 lab=xn}
-C {iopin.sym} -400 100 0 0 {name=p16 lab=vcmfb}
-T {X and vcmfb are ports only so that the loop and noise benches can give them DC paths.} -400 130 0 0 0.25 0.25 {}
+C {ipin.sym} -400 60 0 0 {name=p17 lab=phi2h}
+C {iopin.sym} -400 80 0 0 {name=p14 lab=xp}
+C {iopin.sym} -400 100 0 0 {name=p15 lab=xn}
+C {iopin.sym} -400 120 0 0 {name=p16 lab=vcmfb}
+T {X and vcmfb are ports only so that the loop and noise benches can give them DC paths.} -400 150 0 0 0.25 0.25 {}
 
 C {ota.sym} 0 0 0 0 {name=xota}
 C {lab_pin.sym} -100 -70 0 0 {name=l1 lab=avdd}
@@ -88,10 +91,11 @@ C {lab_pin.sym} 100 550 0 1 {name=l50 lab=phi1}
 C {lab_pin.sym} 100 570 0 1 {name=l51 lab=phi1a}
 C {lab_pin.sym} 100 590 0 1 {name=l52 lab=phi2}
 C {lab_pin.sym} 100 610 0 1 {name=l53 lab=phi2a}
-C {lab_pin.sym} 100 630 0 1 {name=l54 lab=p1}
-C {lab_pin.sym} 100 650 0 1 {name=l55 lab=p1b}
-C {lab_pin.sym} 100 670 0 1 {name=l56 lab=p2}
-C {lab_pin.sym} 100 690 0 1 {name=l57 lab=p2b}
+C {lab_pin.sym} 100 630 0 1 {name=l97 lab=phi2h}
+C {lab_pin.sym} 100 650 0 1 {name=l54 lab=p1}
+C {lab_pin.sym} 100 670 0 1 {name=l55 lab=p1b}
+C {lab_pin.sym} 100 690 0 1 {name=l56 lab=p2}
+C {lab_pin.sym} 100 710 0 1 {name=l57 lab=p2b}
 
 C {caparray.sym} 600 600 0 0 {name=xcaps}
 C {lab_pin.sym} 500 550 0 0 {name=l58 lab=rp}
@@ -105,10 +109,10 @@ C {lab_pin.sym} 700 590 0 1 {name=l65 lab=xn}
 C {lab_pin.sym} 700 610 0 1 {name=l66 lab=outp}
 C {lab_pin.sym} 700 630 0 1 {name=l67 lab=outn}
 
-C {capa.sym} 0 1000 0 0 {name=Cwxp value=20f m=1}
+C {capa.sym} 0 1000 0 0 {name=Cwxp value=10f m=1}
 C {lab_pin.sym} 0 970 0 0 {name=l77 lab=xp}
 C {lab_pin.sym} 0 1030 0 0 {name=l78 lab=avss}
-C {capa.sym} 80 1000 0 0 {name=Cwxn value=20f m=1}
+C {capa.sym} 80 1000 0 0 {name=Cwxn value=10f m=1}
 C {lab_pin.sym} 80 970 0 0 {name=l79 lab=xn}
 C {lab_pin.sym} 80 1030 0 0 {name=l80 lab=avss}
 C {capa.sym} 160 1000 0 0 {name=Cwrp value=46f m=1}

@@ -9,57 +9,60 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -100 80 -100 {}
-L 4 80 -100 80 100 {}
-L 4 80 100 -80 100 {}
-L 4 -80 100 -80 -100 {}
-B 5 -102.5 -82.5 -97.5 -77.5 {name=avdd dir=inout}
-L 4 -100 -80 -80 -80 {}
-T {avdd} -75 -86 0 0 0.2 0.2 {}
-B 5 -102.5 -62.5 -97.5 -57.5 {name=avss dir=inout}
-L 4 -100 -60 -80 -60 {}
-T {avss} -75 -66 0 0 0.2 0.2 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=dvdd dir=inout}
-L 4 -100 -40 -80 -40 {}
-T {dvdd} -75 -46 0 0 0.2 0.2 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=dvss dir=inout}
-L 4 -100 -20 -80 -20 {}
-T {dvss} -75 -26 0 0 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=inp dir=in}
-L 4 -100 0 -80 0 {}
-T {inp} -75 -6 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=inn dir=in}
-L 4 -100 20 -80 20 {}
-T {inn} -75 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=ibias dir=in}
-L 4 -100 40 -80 40 {}
-T {ibias} -75 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=outp dir=out}
-L 4 -100 60 -80 60 {}
-T {outp} -75 54 0 0 0.2 0.2 {}
-B 5 97.5 -82.5 102.5 -77.5 {name=outn dir=out}
-L 4 100 -80 80 -80 {}
-T {outn} 75 -86 0 1 0.2 0.2 {}
-B 5 97.5 -62.5 102.5 -57.5 {name=phi1 dir=in}
-L 4 100 -60 80 -60 {}
-T {phi1} 75 -66 0 1 0.2 0.2 {}
-B 5 97.5 -42.5 102.5 -37.5 {name=phi1a dir=in}
-L 4 100 -40 80 -40 {}
-T {phi1a} 75 -46 0 1 0.2 0.2 {}
-B 5 97.5 -22.5 102.5 -17.5 {name=phi2 dir=in}
-L 4 100 -20 80 -20 {}
-T {phi2} 75 -26 0 1 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=phi2a dir=in}
-L 4 100 0 80 0 {}
-T {phi2a} 75 -6 0 1 0.2 0.2 {}
-B 5 97.5 17.5 102.5 22.5 {name=xp dir=inout}
-L 4 100 20 80 20 {}
-T {xp} 75 14 0 1 0.2 0.2 {}
-B 5 97.5 37.5 102.5 42.5 {name=xn dir=inout}
-L 4 100 40 80 40 {}
-T {xn} 75 34 0 1 0.2 0.2 {}
-B 5 97.5 57.5 102.5 62.5 {name=vcmfb dir=inout}
-L 4 100 60 80 60 {}
-T {vcmfb} 75 54 0 1 0.2 0.2 {}
-T {@symname} -75 -125 0 0 0.25 0.25 {}
-T {@name} -75 105 0 0 0.25 0.25 {}
+L 4 -80 -110 80 -110 {}
+L 4 80 -110 80 110 {}
+L 4 80 110 -80 110 {}
+L 4 -80 110 -80 -110 {}
+B 5 -102.5 -92.5 -97.5 -87.5 {name=avdd dir=inout}
+L 4 -100 -90 -80 -90 {}
+T {avdd} -75 -96 0 0 0.2 0.2 {}
+B 5 -102.5 -72.5 -97.5 -67.5 {name=avss dir=inout}
+L 4 -100 -70 -80 -70 {}
+T {avss} -75 -76 0 0 0.2 0.2 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=dvdd dir=inout}
+L 4 -100 -50 -80 -50 {}
+T {dvdd} -75 -56 0 0 0.2 0.2 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=dvss dir=inout}
+L 4 -100 -30 -80 -30 {}
+T {dvss} -75 -36 0 0 0.2 0.2 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=inp dir=in}
+L 4 -100 -10 -80 -10 {}
+T {inp} -75 -16 0 0 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=inn dir=in}
+L 4 -100 10 -80 10 {}
+T {inn} -75 4 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=ibias dir=in}
+L 4 -100 30 -80 30 {}
+T {ibias} -75 24 0 0 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=outp dir=out}
+L 4 -100 50 -80 50 {}
+T {outp} -75 44 0 0 0.2 0.2 {}
+B 5 97.5 -92.5 102.5 -87.5 {name=outn dir=out}
+L 4 100 -90 80 -90 {}
+T {outn} 75 -96 0 1 0.2 0.2 {}
+B 5 97.5 -72.5 102.5 -67.5 {name=phi1 dir=in}
+L 4 100 -70 80 -70 {}
+T {phi1} 75 -76 0 1 0.2 0.2 {}
+B 5 97.5 -52.5 102.5 -47.5 {name=phi1a dir=in}
+L 4 100 -50 80 -50 {}
+T {phi1a} 75 -56 0 1 0.2 0.2 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=phi2 dir=in}
+L 4 100 -30 80 -30 {}
+T {phi2} 75 -36 0 1 0.2 0.2 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=phi2a dir=in}
+L 4 100 -10 80 -10 {}
+T {phi2a} 75 -16 0 1 0.2 0.2 {}
+B 5 97.5 7.5 102.5 12.5 {name=phi2h dir=in}
+L 4 100 10 80 10 {}
+T {phi2h} 75 4 0 1 0.2 0.2 {}
+B 5 97.5 27.5 102.5 32.5 {name=xp dir=inout}
+L 4 100 30 80 30 {}
+T {xp} 75 24 0 1 0.2 0.2 {}
+B 5 97.5 47.5 102.5 52.5 {name=xn dir=inout}
+L 4 100 50 80 50 {}
+T {xn} 75 44 0 1 0.2 0.2 {}
+B 5 97.5 67.5 102.5 72.5 {name=vcmfb dir=inout}
+L 4 100 70 80 70 {}
+T {vcmfb} 75 64 0 1 0.2 0.2 {}
+T {@symname} -75 -135 0 0 0.25 0.25 {}
+T {@name} -75 115 0 0 0.25 0.25 {}

@@ -19,30 +19,32 @@ C {ipin.sym} -400 0 0 0 {name=p11 lab=ibias}
 C {opin.sym} -400 20 0 0 {name=p12 lab=sample}
 
 C {core.sym} 0 0 0 0 {name=xcore}
-C {lab_pin.sym} -100 -80 0 0 {name=l1 lab=avdd}
-C {lab_pin.sym} -100 -60 0 0 {name=l2 lab=avss}
-C {lab_pin.sym} -100 -40 0 0 {name=l3 lab=dvdd}
-C {lab_pin.sym} -100 -20 0 0 {name=l4 lab=dvss}
-C {lab_pin.sym} -100 0 0 0 {name=l5 lab=inp}
-C {lab_pin.sym} -100 20 0 0 {name=l6 lab=inn}
-C {lab_pin.sym} -100 40 0 0 {name=l7 lab=ibias}
-C {lab_pin.sym} -100 60 0 0 {name=l8 lab=outp}
-C {lab_pin.sym} 100 -80 0 1 {name=l9 lab=outn}
-C {lab_pin.sym} 100 -60 0 1 {name=l10 lab=phi1}
-C {lab_pin.sym} 100 -40 0 1 {name=l11 lab=phi1a}
-C {lab_pin.sym} 100 -20 0 1 {name=l12 lab=phi2}
-C {lab_pin.sym} 100 0 0 1 {name=l13 lab=phi2a}
-C {lab_pin.sym} 100 20 0 1 {name=l23 lab=xp}
-C {lab_pin.sym} 100 40 0 1 {name=l24 lab=xn}
-C {lab_pin.sym} 100 60 0 1 {name=l25 lab=vcmfb}
+C {lab_pin.sym} -100 -90 0 0 {name=l1 lab=avdd}
+C {lab_pin.sym} -100 -70 0 0 {name=l2 lab=avss}
+C {lab_pin.sym} -100 -50 0 0 {name=l3 lab=dvdd}
+C {lab_pin.sym} -100 -30 0 0 {name=l4 lab=dvss}
+C {lab_pin.sym} -100 -10 0 0 {name=l5 lab=inp}
+C {lab_pin.sym} -100 10 0 0 {name=l6 lab=inn}
+C {lab_pin.sym} -100 30 0 0 {name=l7 lab=ibias}
+C {lab_pin.sym} -100 50 0 0 {name=l8 lab=outp}
+C {lab_pin.sym} 100 -90 0 1 {name=l9 lab=outn}
+C {lab_pin.sym} 100 -70 0 1 {name=l10 lab=phi1}
+C {lab_pin.sym} 100 -50 0 1 {name=l11 lab=phi1a}
+C {lab_pin.sym} 100 -30 0 1 {name=l12 lab=phi2}
+C {lab_pin.sym} 100 -10 0 1 {name=l13 lab=phi2a}
+C {lab_pin.sym} 100 10 0 1 {name=l26 lab=phi2h}
+C {lab_pin.sym} 100 30 0 1 {name=l23 lab=xp}
+C {lab_pin.sym} 100 50 0 1 {name=l24 lab=xn}
+C {lab_pin.sym} 100 70 0 1 {name=l25 lab=vcmfb}
 
 C {clkgen.sym} 500 0 0 0 {name=xclkgen}
-C {lab_pin.sym} 400 -50 0 0 {name=l14 lab=clk}
-C {lab_pin.sym} 400 -30 0 0 {name=l15 lab=rst_n}
-C {lab_pin.sym} 400 -10 0 0 {name=l16 lab=dvdd}
-C {lab_pin.sym} 400 10 0 0 {name=l17 lab=dvss}
-C {lab_pin.sym} 600 -50 0 1 {name=l18 lab=phi1}
-C {lab_pin.sym} 600 -30 0 1 {name=l19 lab=phi1a}
-C {lab_pin.sym} 600 -10 0 1 {name=l20 lab=phi2}
-C {lab_pin.sym} 600 10 0 1 {name=l21 lab=phi2a}
-C {lab_pin.sym} 600 30 0 1 {name=l22 lab=sample}
+C {lab_pin.sym} 400 -60 0 0 {name=l14 lab=clk}
+C {lab_pin.sym} 400 -40 0 0 {name=l15 lab=rst_n}
+C {lab_pin.sym} 400 -20 0 0 {name=l16 lab=dvdd}
+C {lab_pin.sym} 400 0 0 0 {name=l17 lab=dvss}
+C {lab_pin.sym} 600 -60 0 1 {name=l18 lab=phi1}
+C {lab_pin.sym} 600 -40 0 1 {name=l19 lab=phi1a}
+C {lab_pin.sym} 600 -20 0 1 {name=l20 lab=phi2}
+C {lab_pin.sym} 600 0 0 1 {name=l21 lab=phi2a}
+C {lab_pin.sym} 600 20 0 1 {name=l27 lab=phi2h}
+C {lab_pin.sym} 600 40 0 1 {name=l22 lab=sample}

@@ -251,11 +251,11 @@ C {lab_pin.sym} 3620 100 0 1 {name=l108 lab=avss}
 T {W/L 2.5/1: as Mnloadp} 3500 200 0 0 0.2 0.2 {}
 
 T {Compensation} 780 380 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 500 0 0 {name=Ccompp model=cap_mim_m3_1 W=19.85 L=19.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 500 0 0 {name=Ccompp model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 470 0 1 {name=l109 lab=outp}
 C {lab_pin.sym} 800 530 0 1 {name=l110 lab=avss}
-T {0.8 pF: keeps 55 deg in phase 1 when the ADC releases its capacitor} 840 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 500 0 0 {name=Ccompn model=cap_mim_m3_1 W=19.85 L=19.85 MF=1 spiceprefix=X}
+T {1.6 pF: keeps 55 deg in cycle 15 at ss_cold, when the ADC and the CMFB have released the output} 840 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 500 0 0 {name=Ccompn model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 470 0 1 {name=l111 lab=outn}
 C {lab_pin.sym} 1200 530 0 1 {name=l112 lab=avss}
-T {0.8 pF: as Ccompp} 1240 490 0 0 0.2 0.2 {}
+T {1.6 pF: as Ccompp} 1240 490 0 0 0.2 0.2 {}

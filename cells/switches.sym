@@ -76,17 +76,20 @@ T {phi2} 75 -16 0 1 0.2 0.2 {}
 B 5 97.5 7.5 102.5 12.5 {name=phi2a dir=in}
 L 4 100 10 80 10 {}
 T {phi2a} 75 4 0 1 0.2 0.2 {}
-B 5 97.5 27.5 102.5 32.5 {name=p1 dir=out}
+B 5 97.5 27.5 102.5 32.5 {name=phi2h dir=in}
 L 4 100 30 80 30 {}
-T {p1} 75 24 0 1 0.2 0.2 {}
-B 5 97.5 47.5 102.5 52.5 {name=p1b dir=out}
+T {phi2h} 75 24 0 1 0.2 0.2 {}
+B 5 97.5 47.5 102.5 52.5 {name=p1 dir=out}
 L 4 100 50 80 50 {}
-T {p1b} 75 44 0 1 0.2 0.2 {}
-B 5 97.5 67.5 102.5 72.5 {name=p2 dir=out}
+T {p1} 75 44 0 1 0.2 0.2 {}
+B 5 97.5 67.5 102.5 72.5 {name=p1b dir=out}
 L 4 100 70 80 70 {}
-T {p2} 75 64 0 1 0.2 0.2 {}
-B 5 97.5 87.5 102.5 92.5 {name=p2b dir=out}
+T {p1b} 75 64 0 1 0.2 0.2 {}
+B 5 97.5 87.5 102.5 92.5 {name=p2 dir=out}
 L 4 100 90 80 90 {}
-T {p2b} 75 84 0 1 0.2 0.2 {}
+T {p2} 75 84 0 1 0.2 0.2 {}
+B 5 97.5 107.5 102.5 112.5 {name=p2b dir=out}
+L 4 100 110 80 110 {}
+T {p2b} 75 104 0 1 0.2 0.2 {}
 T {@symname} -75 -175 0 0 0.25 0.25 {}
 T {@name} -75 155 0 0 0.25 0.25 {}

@@ -137,3 +137,209 @@ row of the specification fails as planned.
 The review also worked through recovery from an over-range input, leakage on X
 and P after a long reset at 125 C, the injection of the advanced-phase switches
 and the 62.5 ns gaps between phases, and found no fault there.
+
+Review of the first cut
+-----------------------
+
+The first cut, met on the schematic at every locked corner, was then read as
+netlists and waveforms and its shortest benches were run at crossings outside
+the locked corners. The clocking change of finding 13 was reviewed once more,
+before it was built, as the next table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 8 34 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The OTA had no feedback in the gap after phi2
+     - Sine bench at tt: the differential output moved from +570 mV at the
+       strobe to -287 mV by the end of cycle 15, because the R and Q switches
+       opened together and left 22 mV on X. The OTA slewed about 0.85 V twice
+       a sample.
+     - costs margin
+     - R and Q follow the new phase phi2h (cycles 8 to 15). Their vicm switches
+       take p1 from a nor2 of phi1 and p2h, so they close only after p2h
+       falls. phi2 drives only the CMFB.
+     - Row ``held_output`` (settle bench, every corner) and
+       ``held_output_mismatch`` (offset bench, 20 seeds)
+   * - 14
+     - The output common mode was undefined during reset
+     - After reset the output common mode started at 1.19 V at tt and took
+       several samples to converge, and the gain bench's first reading fell
+       in that window.
+     - blocks
+     - phi2 is high in reset with phi1, so the CMFB ties vcmfb to vcmb and each
+       output to its input pin through its own switches. The core fixture's
+       ideal start switch on vcmfb is removed.
+     - Rows ``reset_to_valid`` (start-up bench, every corner) and
+       ``reset_to_valid_mismatch`` (offset bench, 20 seeds)
+   * - 15
+     - Both loop benches could stop at their first step
+     - At ss, ff and sf crossings at 1.62 V and 125 C, loop_dm and loop_cm
+       stopped at about 1e-14 s with "Timestep too small".
+     - check can't run
+     - The 1 MH chokes of the DC paths are switched out and reduced to 1 uH
+       during the transient, which starts from the reset state. The
+       common-mode DC path carries the CMFB's charge offset from the
+       transient.
+     - Loop benches at every crossing (crossing table)
+   * - 16
+     - Gain error over mismatch was not measured
+     - The MIM model carries mismatch and C1 is four units against one.
+     - unmeasured
+     - The offset bench reads zero, +0.125 and -0.125 V inputs.
+     - Row ``gain_error_mismatch`` (offset bench, 20 seeds)
+   * - 17
+     - Reset left each output undefined, so the first sample kept the offset
+     - With X on vicm the OTA ran open loop in reset, so the first phase 1
+       stored X without the offset.
+     - costs margin
+     - As for finding 14, the CMFB ties each output to its input pin in reset.
+     - As for finding 14
+   * - 18
+     - The CI run-time budget no longer closed
+     - 20 seeds of the whole stage for the gain would add about 40
+       CPU-minutes.
+     - costs CI time
+     - Gain over mismatch shares the offset bench, on the analog core with
+       phase sources.
+     - CI log
+   * - 19
+     - The loop in cycle 15 was not measured
+     - After the strobe the ADC, the CMFB and P leave the output, so the loop
+       runs with its lightest load.
+     - costs margin
+     - The loop benches print margins for phase 2 after the strobe and for
+       cycle 15. See finding 23 for the fix that this run called for.
+     - Rows ``phase_margin_strobe_dm``, ``phase_margin_gap_dm`` and their
+       ``_cm`` twins, every corner
+   * - 20
+     - Recovery from an over-range input was not stated
+     - A clipped output is held into the next phase 1, where the OTA's gain
+       has fallen.
+     - none
+     - The gain bench adds one +0.3 V sample and prints the error of the next
+       two samples.
+     - Gain bench figures ``overrange_next_mv`` and ``overrange_second_mv``
+   * - 21
+     - The plan claimed the OTA always has feedback
+     - It has none in cycles 6 and 7, harmless because X floats undisturbed.
+     - none
+     - Plan text corrected.
+     - Row ``held_output``, which reads cycles 6 and 7 too
+   * - 22
+     - The clock generator's counter dropped a state at ff, 1.62 V, 125 C
+     - With a 2 ns maximum step and trtol 20, the counter ran 2, 3, 1, 2 in
+       the fifth sample, so the settle bench found no phase-2 edge.
+     - check can't run
+     - The skip is an integration error, not a race: a step through a
+       clock edge moved the flip-flops before their clock did, and the hold
+       slack at that crossing is more than 0.13 ns. The stage fixture runs at
+       the default trtol of 7. The settle bench at that crossing and the sine
+       bench at tt give the same figures within the simulator's tolerance
+       with the maximum step quartered.
+     - The clock generator alone at ff, 1.62 V, 125 C, and the settle run at
+       that crossing (crossing table)
+
+Review of the clocking change
+-----------------------------
+
+The change of findings 13 and 14 was reviewed before it was built, against
+the specification and the plan, on a copy of the switch block and the core with
+phase sources and on a copy of the loop fixture. Its findings, with what was
+done about each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 8 34 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The loop in cycle 15 had 39 degrees of differential margin at ss_cold
+     - Loop fixture, phi2h alone, no ADC capacitor, P floating: 39.2 degrees
+       at ss_cold, 37.5 and 48.9 degrees with two mismatch seeds there. Phase
+       2 after the strobe gave 42.0 degrees.
+     - blocks
+     - The OTA's compensation capacitors grow from 0.8 to 1.6 pF. On the
+       schematic the cycle-15 margin is then 66.0 degrees at ss_cold and the
+       margin after the strobe 68.9 degrees.
+     - Rows ``phase_margin_gap_dm`` and ``phase_margin_strobe_dm``, every
+       corner, and the settling row
+   * - 24
+     - A held-output row with a zero input passes the first cut's fault
+     - Without mismatch the injection of the R and Q gates is symmetric at zero
+       input, so the first cut moved 0.00 mV at 0 V and 848 mV at +0.15 V.
+       Within cycle 0 the changed design's output jumps by up to 129 mV at
+       ss_cold and recovers, because Q reaches vicm before R.
+     - should fix
+     - The row runs at +-0.15 V at every corner and at +-0.125 V and zero over
+       20 seeds. It reads the output at the end of each cycle, as the row is
+       defined, and the jump inside cycle 0 is stated here.
+     - Rows ``held_output`` and ``held_output_mismatch``
+   * - 25
+     - The reset-to-valid row judged only the differential output and only
+       the first good sample
+     - ss_cold, seed 7: the first output was within 0.0034% differentially
+       while its common mode was 57 mV off.
+     - should fix
+     - The row counts the first strobe after which every output stays within
+       0.1% of 1.2 V of the final one and within 30 mV of the input common
+       mode, with a full-scale input. Sample 1 is the first strobe after the
+       release of rst_n.
+     - Rows ``reset_to_valid`` and ``reset_to_valid_mismatch``
+   * - 26
+     - The reset state fights the OTA
+     - Over 8 seeds at ss_cold each output sat up to 166 mV from its pin with
+       6.5 uA through the ties, which moved the pin itself by up to 33 mV
+       through the 5 kOhm source. At release the output common mode was up to
+       151 mV off and fell to a third each sample.
+     - note
+     - The reset-to-valid rows decide. The datasheet states the reset current
+       into the input pins and that reset must be held for two sample
+       periods.
+     - Rows ``reset_to_valid`` and ``reset_to_valid_mismatch``
+   * - 27
+     - The break-before-make covers the NMOS halves only
+     - At ff, 1.98 V, 125 C p2hb crosses half supply within a few
+       picoseconds of p1. Under 0.3 fC of shoot-through was seen.
+     - note
+     - None. The switches bench prints the hand-over gaps of both halves
+       (``handover_nmos_ps`` and ``handover_pmos_ps``).
+     - Switches bench, every corner
+   * - 28
+     - The fixtures, benches and planted fault broke with the change
+     - The core fixture held phi2 low in reset, the loop fixture and the
+       switches bench drove only phi2, and the Q-gate fault patch no longer
+       applied.
+     - blocks CI
+     - All were updated with the switch block. The planted fault now swaps
+       p2hb for p2h on the Q gate's PMOS.
+     - Fault ``q_gate_phase`` on row ``switch_on_resistance``
+   * - 29
+     - A strobe falls half a cycle after reset is asserted
+     - ``sample`` clears on the falling edge after the reset edge, so if
+       rst_n falls in cycles 8 to 14 the ADC samples an output that reset
+       is pulling to the pins (read from the logic, not simulated).
+     - note
+     - None. The datasheet states that the conversion during which rst_n is
+       asserted is invalid.
+     - Not covered by a bench
+   * - 30
+     - Cycles 6 and 7 run without feedback
+     - The output drifts at most 3.9 mV over 8 seeds at ss_cold, because R and
+       Q float in cycle 7 and their off gates leak into them.
+     - note
+     - None, because the drift is far inside the 30 mV row. Holding R and Q on
+       vicm through cycle 7 would cut it to 0.3 mV.
+     - Rows ``held_output`` and ``held_output_mismatch``

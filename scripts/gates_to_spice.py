@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-SUBCKT_PORTS = ("clk", "rst_n", "dvdd", "dvss", "phi1", "phi1a", "phi2", "phi2a", "sample")
+SUBCKT_PORTS = ("clk", "rst_n", "dvdd", "dvss", "phi1", "phi1a", "phi2", "phi2a", "phi2h", "sample")
 SUPPLY_PINS = {"VPWR": "dvdd", "VPB": "dvdd", "VGND": "dvss", "VNB": "dvss"}
 CONSTANT_NETS = {"0": "dvss", "1": "dvdd"}
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

@@ -64,7 +64,7 @@ class GatesToSpiceTest(unittest.TestCase):
         result = run(NETLIST)
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(result.stdout, read(EXPECTED))
-        self.assertIn("10 kit cells", result.stderr)
+        self.assertIn("11 kit cells", result.stderr)
 
     def test_swapped_connections_show(self):
         """swapping the inverter's A and Y moves its nets and fails the comparison"""

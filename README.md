@@ -6,7 +6,7 @@ During reset the OTA's output is held near its last value by a capacitor in its 
 
 ```
             +----------- clkgen (SystemVerilog, sky130_fd_sc_hd) <-- clk 16 MHz, rst_n
-            | phi1 phi1a phi2 phi2a                         +--> sample (ADC strobe)
+            | phi1 phi1a phi2 phi2a phi2h                   +--> sample (ADC strobe)
             v
  inp,inn --> switches --R,Q,P--> caparray --X+,X---> ota --> outp,outn --> ADC (2 pF each)
    |            ^                                     ^  |
@@ -55,11 +55,11 @@ From the CI run of `.ci/run` on a clean clone (`signoff run signoff/howcap.toml`
 
 ## Commands
 
-You need the SKY130A PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Yosys with `read_slang`, Python 3 and `signoff` on the path.
+You need the SKY130A PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Yosys with `read_slang`, Magic, Netgen, KLayout, Python 3 and `signoff` on the path.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the schematics into `build/cells/`, synthesises the clock generator onto sky130_fd_sc_hd into `build/clkgen/`, and runs the sine bench at the typical corner, printing its figures |
+| `make` | Netlists the schematics into `build/cells/`, synthesises the clock generator onto sky130_fd_sc_hd into `build/clkgen/`, draws the OTA and the CMFB into `build/layout/`, and runs the sine bench at the typical corner, printing its figures |
 | `make test` | Runs `.ci/run`: installs what the build uses, builds from source, runs the script tests and `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and ends with a line `N passed, N failed` |
 
 ## Sign-off
@@ -81,30 +81,32 @@ You need the SKY130A PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice
 
 ## Clocking
 
-One sample is 16 master cycles of 62.5 ns. Cycle 0 begins at the first rising edge of `clk` that samples `rst_n` high. While `rst_n` is low, phi1, phi1a and phi2a are high and every capacitor plate sits on vicm.
+One sample is 16 master cycles of 62.5 ns. Cycle 0 begins at the first rising edge of `clk` that samples `rst_n` high. While `rst_n` is low, phi1, phi1a, phi2 and phi2a are high and phi2h is low, so X sits on vicm, the CMFB ties vcmfb to vcmb and each output to its input pin, and R and Q sit on vicm. You must hold `rst_n` low for at least two sample periods after the supplies settle, and the first sample after its release is then valid. In reset about 2 to 7 uA flows between each output and its input pin through the CMFB's switches.
 
 | Signal | High in cycles | Note |
 |---|---|---|
-| phi1 | 0 to 6 | reset: R and Q on vicm, P on X |
+| phi1 | 0 to 6 | reset: R and Q on vicm, P on X, CMFB capacitors on the input and vcmb |
 | phi1a | 0 to 5 | opens P from X first |
-| phi2 | 8 to 14 | amplify: R on the input, Q on the output |
-| phi2a | 8 to 13 | opens P from vicm first |
+| phi2 | 8 to 14 | CMFB capacitors on the output and vcmfb |
+| phi2a | 8 to 13 | P on vicm, opens first |
+| phi2h | 8 to 15 | R on the input, Q on the output, held until phi1 returns |
 | sample | falling edge in cycle 8 to falling edge in cycle 14 | falls 406.25 ns after phi2 rises |
 
-The ADC must sample on the fall of `sample`. Once phi2 falls the OTA has no feedback until phi1a closes, and its output moves by up to 0.8 V in the gap (see `doc/notes/stage-open-loop-gaps.md`).
+The ADC must sample on the fall of `sample`. The loop stays closed through C2 until the R and Q switches hand over to vicm at the start of cycle 0, so the output holds its sampled value while the ADC converts. The vicm switches close only after p2h has fallen. A conversion during which `rst_n` falls is invalid, because `sample` falls half a cycle after the reset state is applied. An input beyond the range clips the output, and the following sample is off by the figure that the gain bench prints.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem schematics and symbols: `ota`, `cmfb`, `bias`, `switches`, `caparray`, the analog `core` and the stage `howcap` |
+| `layout/` | Magic scripts that draw the OTA and the CMFB from the PDK's device generators (`make layout` writes `build/layout/`) |
 | `rtl/` | The clock generator `clkgen.sv` and its Yosys script |
 | `benches/` | ngspice decks, one a row bench, and the stage and core fixtures they include |
 | `scripts/` | Measurement scripts of the sine, psrr and noise benches, the gate-netlist writer and small generators |
 | `signoff/` | The sign-off configuration, the copy of the locked limits and the pending list |
 | `tests/` | Tests of the scripts, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | The design review table and notes on each design failure met |
+| `doc/` | The design review table, the crossing runs, the layout pictures and notes on each design failure met |
 
 The sine, psrr and noise benches run a script after ngspice: the sine bench fits one constant delay of at most 100 ns between four times the input and the output, the psrr bench takes the DFT of one ripple period of output samples, and the noise bench integrates the phase-1 charge noise of X and the phase-2 output noise over 1 kHz to 10 GHz. Noise is an estimate from `.noise`, because ngspice has no periodic noise analysis.
 
-The sine, start-up, gain, settle and current benches run the whole stage with the clock generator as kit-cell transistors. The offset, psrr and noise benches use the analog core alone and drive the four phases from pulse sources with the clock generator's measured timing into the real phase drivers, to keep the 20-seed runs short. The loop benches do the same with their own pulse sources, and break the loop at the OTA outputs.
+The sine, start-up, gain, settle and current benches run the whole stage with the clock generator as kit-cell transistors. The offset, psrr and noise benches use the analog core alone and drive the five phases from pulse sources with the clock generator's measured timing into the real phase drivers, to keep the 20-seed runs short. The loop benches do the same with their own pulse sources, and break the loop at the OTA outputs.

@@ -1,18 +1,13 @@
-# Counter race on the slow clock edge
+# Counter skip on the slow clock edge at ff, 1.98 V, 125 C
 
-At ff, 1.98 V, 125 C the whole-stage gain and sine benches found their fourth
-strobe 62.5 ns late. A transient of the stage showed the counter holding 9 for
-two cycles: on the rising clock edge at 2.906 us, bit 0 fell and rose again
-while the clock was still between 0.4 and 1.3 V, and bit 1 never rose. Some
-samples then lasted 17 cycles.
+## What failed
 
-The bench's clock has 1 ns edges and drove every flip-flop directly. The
-waveform points to a race through the flip-flop: during such a slow edge a
-dfxtp_1's master and slave latches can both be partly open, and at the fast
-corner the counter's feedback through one gate is quick enough to pass. Such a
-hold failure grows with the clock's transition time.
+At ff, 1.98 V, 125 C the whole-stage gain and sine benches found their fourth strobe 62.5 ns late. A transient of the stage showed the counter holding 9 for two cycles at 2.906 us, so some samples lasted 17 cycles. The bench's clock has 1 ns edges and then drove every flip-flop directly.
 
-The synthesis script now drives every register from one clkbuf_4 on the clock
-input, so the flip-flops see the buffer's own edge in place of the bench's 1
-ns ramp. The same stage transient at ff, 1.98 V, 125 C (schematic) then
-counted 130 edges without a skip.
+## Cause
+
+The first reading was a race through the flip-flops during the slow clock edge. A later study of the same netlist showed that the skip was an integration error of the simulator at trtol 20, as described in `doc/notes/clkgen-counter-step.md`: with every flip-flop on the 1 ns input clock it skipped 3 times in 124 edges at trtol 20, each time with the clock at rest, and not at all at trtol 7 or with a 0.5 ns step.
+
+## Fix
+
+The synthesis script drives every register from one clkbuf_4 on the clock input, which gives the flip-flops a sharp edge and does no harm. The stage fixture now runs at the default trtol of 7, which removed the skip.

@@ -17,26 +17,26 @@ During reset the OTA's output is held near its last value by a capacitor in its 
 
 ## Results
 
-Every figure below comes from the transistor-level schematics with estimated wire loads, simulated in ngspice by `signoff`. No block is drawn yet, so no figure comes from an extracted layout, and the behavioural model does not exist yet. Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
+Every figure below was simulated in ngspice by `signoff`. The OTA and the CMFB come from their extracted layouts (capacitance only) in every bench that holds them, and the bias, switches, capacitor array and clock generator from their schematics, with estimated wire loads between the blocks. `signoff` writes "met on the schematic" whenever any block of a run comes from its schematic. The OTA alone (4775 um2) and the CMFB alone (2104 um2) pass DRC, LVS and their own rows on their extracted layouts in `signoff/ota.toml` and `signoff/cmfb.toml`. The behavioural model does not exist yet. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, and the runs at the crossings of the specification's ranges are in `doc/crossings.md`.
 
 <!-- results begin -->
-From the CI run of `.ci/run` on a clean clone (`signoff run signoff/howcap.toml`, verdict SIGNOFF OPEN with every failure on the pending list), on commit 17d4beb. The Where column gives the corner, and the Status column the source of each figure.
+From the CI run of `.ci/run` on a clean clone (`signoff run signoff/howcap.toml`, verdict SIGNOFF OPEN with every failure on the pending list), on commit 0384ded. The Where column gives the corner, and the Status column the source of each figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole stage, worst sample error against 4 x input, typical | at most 1 | 0.002 | % | tt | 0.002 | 0.002 | met on the schematic |
-| Whole stage, worst sample error against 4 x input, every corner | at most 1 | 0.0034 | % | ss_cold | 0.0019 | 0.0034 | met on the schematic |
+| Whole stage, worst sample error against 4 x input, typical | at most 1 | 0.0058 | % | tt | 0.0058 | 0.0058 | met on the schematic |
+| Whole stage, worst sample error against 4 x input, every corner | at most 1 | 0.0075 | % | ss_hot | 0.0058 | 0.0075 | met on the schematic |
 | Samples from power-up to the first of a run of valid outputs | at most 20 | 5 | samples | tt | 5 | 5 | met on the schematic |
-| Gain error from +-0.125 V DC inputs, no trim | at most 0.5 | 0.03113 | % | ss_hot | 0.00014 | 0.03113 | met on the schematic |
-| Gain error, stretch | at most 0.2 | 0.03113 | % | ss_hot | 0.00014 | 0.03113 | met on the schematic (stretch) |
-| Input-referred offset at 3 sigma over 20 mismatch seeds, no trim | at least -1, at most 1 | 0.081316 | mV | tt, 3sigma of 20 samples | -0.077434 | 0.081316 | met on the schematic |
-| Error 400 ns after phase 2 rises, 1.2 V differential step, extracted core | at most 0.1 | 0.010375 | % | ss_hot | 0.0039417 | 0.010375 | met on the schematic |
-| Output-referred rejection of 20 mV 100 kHz avdd ripple, worst of 20 seeds | at least 60 | 72.39 | dB | tt sample 18 | 72.39 | 88.23 | met on the schematic |
-| Supply rejection at the worst seed, stretch | at least 70 | 72.39 | dB | tt sample 18 | 72.39 | 88.23 | met on the schematic (stretch) |
-| Input-referred noise incl. kT/C at 125 C (estimate from .noise) | at most 150 | 89.34 | uV | ff_hot temp=125 | 86.59 | 89.34 | met on the schematic |
-| Differential loop phase margin, phase-2 feedback network | at least 60 | 102.09 | deg | ss_cold | 102.09 | 117.08 | met on the schematic |
-| Common-mode loop phase margin, CMFB capacitors in phase-2 connection | at least 55 | 75.69 | deg | ss_cold | 75.69 | 84.79 | met on the schematic |
-| Analog supply current in operation, typical | at most 1 | 0.4467 | mA | tt | 0.4467 | 0.4467 | met on the schematic |
+| Gain error from +-0.125 V DC inputs, no trim | at most 0.5 | 0.0006 | % | ss_hot | 9e-05 | 0.0006 | met on the schematic |
+| Gain error, stretch | at most 0.2 | 0.0006 | % | ss_hot | 9e-05 | 0.0006 | met on the schematic (stretch) |
+| Input-referred offset at 3 sigma over 20 mismatch seeds, no trim | at least -1, at most 1 | 0.091705 | mV | tt, 3sigma of 20 samples | -0.055407 | 0.091705 | met on the schematic |
+| Error 400 ns after phase 2 rises, 1.2 V differential step, extracted core | at most 0.1 | 0.0086583 | % | ss_hot | 0.0040083 | 0.0086583 | met on the schematic |
+| Output-referred rejection of 20 mV 100 kHz avdd ripple, worst of 20 seeds | at least 60 | 67.67 | dB | tt sample 7 | 67.67 | 77.11 | met on the schematic |
+| Supply rejection at the worst seed, stretch | at least 70 | 67.67 | dB | tt sample 7 | 67.67 | 77.11 | missed on the schematic (stretch) |
+| Input-referred noise incl. kT/C at 125 C (estimate from .noise) | at most 150 | 83.59 | uV | ff_hot temp=125 | 80.84 | 83.59 | met on the schematic |
+| Differential loop phase margin, phase-2 feedback network | at least 60 | 106.44 | deg | ff_hot | 106.44 | 113.56 | met on the schematic |
+| Common-mode loop phase margin, CMFB capacitors in phase-2 connection | at least 55 | 75.648 | deg | ss_cold | 75.648 | 85.618 | met on the schematic |
+| Analog supply current in operation, typical | at most 1 | 0.44718 | mA | tt | 0.44718 | 0.44718 | met on the schematic |
 | Model against transistors, differential output, 32-step ramp | at most 2 |  | mV |  |  |  | not measured |
 | Model alone, 4096-sample 1 kHz sine, SNDR (recorded) | no limit |  | dB |  |  |  | not measured (stretch) |
 | Self-checking bench of the clock generator against its reference model | at most 0 |  | errors |  |  |  | not measured |
@@ -44,13 +44,22 @@ From the CI run of `.ci/run` on a clean clone (`signoff run signoff/howcap.toml`
 | Clock generator routed by the stock flow, violations | at most 0 |  | violations |  |  |  | not measured |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Differential loop phase margin, phase-1 feedback network, with the ADC capacitor | at least 55 | 84.395 | deg | ss_cold | 84.395 | 85.908 | met on the schematic |
-| Differential loop phase margin, phase-1 feedback network, ADC capacitor released | at least 55 | 79.258 | deg | ss_cold | 79.258 | 81.977 | met on the schematic |
-| Common-mode loop phase margin, phase-1 connection, with the ADC capacitor | at least 50 | 88.248 | deg | tt | 88.248 | 88.718 | met on the schematic |
-| Common-mode loop phase margin, phase-1 connection, ADC capacitor released | at least 50 | 83.731 | deg | tt | 83.731 | 84.873 | met on the schematic |
-| OTA differential DC gain at the output common mode | at least 80 | 99.525 | dB | ss_hot | 99.525 | 104.73 | met on the schematic |
+| Differential loop phase margin, phase-1 feedback network, with the ADC capacitor | at least 55 | 85.29 | deg | ss_cold | 85.29 | 86.491 | met on the schematic |
+| Differential loop phase margin, phase-1 feedback network, ADC capacitor released | at least 55 | 82.182 | deg | ff_hot | 82.182 | 84.164 | met on the schematic |
+| Common-mode loop phase margin, phase-1 connection, with the ADC capacitor | at least 50 | 88.657 | deg | tt | 88.657 | 89.07 | met on the schematic |
+| Common-mode loop phase margin, phase-1 connection, ADC capacitor released | at least 50 | 86.638 | deg | tt | 86.638 | 87.322 | met on the schematic |
+| Differential loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 55 | 68.833 | deg | ss_cold | 68.833 | 105.32 | met on the schematic |
+| Common-mode loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 50 | 74.175 | deg | ss_cold | 74.175 | 81.379 | met on the schematic |
+| Differential loop phase margin in cycle 15, R and Q held by phi2h alone | at least 55 | 65.588 | deg | ss_cold | 65.588 | 87.482 | met on the schematic |
+| Common-mode loop phase margin in cycle 15, R and Q held by phi2h alone | at least 50 | 87.906 | deg | ff_hot | 87.906 | 89.049 | met on the schematic |
+| Largest move of the differential output at the end of each clock cycle from the strobe to the next rise of phi2, +-0.15 V DC inputs | at most 30 | 2.0639 | mV | ss_cold | 0.6443 | 2.0639 | met on the schematic |
+| Held output as above over 20 mismatch seeds, +-0.125 V and zero DC inputs | at most 30 | 3.9074 | mV | tt sample 6 | 0.5297 | 3.9074 | met on the schematic |
+| Samples from the release of rst_n to the first output within 0.1% of 1.2 V of its final value and 30 mV of the input common mode, full-scale input | at most 2 | 1 | samples | tt | 1 | 1 | met on the schematic |
+| Samples from the release of rst_n to a valid output as above over 20 mismatch seeds, +0.125 V input, analog core | at most 2 | 2 | samples | tt sample 7 | 1 | 2 | met on the schematic |
+| Gain error from +-0.125 V DC inputs at 3 sigma over 20 mismatch seeds, no trim | at least -0.5, at most 0.5 | 0.065102 | % | tt, 3sigma of 20 samples | -0.063557 | 0.065102 | met on the schematic |
+| OTA differential DC gain at the output common mode | at least 80 | 99.33 | dB | ss_hot | 99.33 | 104.88 | met on the schematic |
 | Worst on-resistance of the input and Q switches over 0.6 to 1.2 V | at most 3 | 1.2935 | kOhm | ss_cold | 0.23435 | 1.2935 | met on the schematic |
-| ADC strobe falls at least 20 ns before phase 2 ends, so the ADC samples before the Q switches open the loop | at least 20 | 31.11 | ns | ss_cold | 31.11 | 31.21 | met on the schematic |
+| ADC strobe falls at least 20 ns before phase 2 ends, so the ADC samples before the CMFB releases the outputs | at least 20 | 31.1 | ns | ss_cold | 31.1 | 31.19 | met on the schematic |
 <!-- results end -->
 
 ## Commands

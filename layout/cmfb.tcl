@@ -45,7 +45,7 @@ proc tag {name layer x y} {
     label $name center $layer
 }
 
-# Place a generated device with its origin at (x, y)
+# Place a generated device with its bounding box centred on (x, y)
 proc place {name device x y mirror args} {
     box 0 0 0 0
     magic::gencell sky130::$device $name {*}$args

@@ -10,7 +10,7 @@ PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 NETLISTS = $(foreach cell,$(LEAVES) core howcap,build/cells/$(cell).spice)
 CONFIG = signoff/howcap.toml
 
-.PHONY: all netlists clkgen layout pictures main check test ci clean
+.PHONY: all netlists clkgen clkgen-bench clkgen-flow layout pictures main check test ci clean
 
 all: netlists clkgen layout main
 
@@ -50,6 +50,13 @@ build/clkgen/clkgen.spice: rtl/clkgen.sv rtl/synth.ys scripts/gates_to_spice.py
 	TMPDIR=/tmp yosys -q -s rtl/synth.ys -l build/clkgen/yosys.log
 	$(PYTHON) scripts/gates_to_spice.py build/clkgen/clkgen.json > $@.tmp
 	mv $@.tmp $@
+
+# Check the clock generator's logic and route it with the stock flow
+clkgen-bench: clkgen
+	bash scripts/clkgen_bench.sh
+
+clkgen-flow:
+	bash scripts/clkgen_flow.sh
 
 # Main job: the sine bench at the typical corner
 main: netlists clkgen layout

@@ -64,11 +64,13 @@ From the CI run of `.ci/run` on a clean clone (`signoff run signoff/howcap.toml`
 
 ## Commands
 
-You need the SKY130A PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Yosys with `read_slang`, Magic, Netgen, KLayout, Python 3 and `signoff` on the path.
+You need the SKY130A PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Yosys with `read_slang`, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD, Python 3 and `signoff` on the path, and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`).
 
 | Command | What it does |
 |---|---|
 | `make` | Netlists the schematics into `build/cells/`, synthesises the clock generator onto sky130_fd_sc_hd into `build/clkgen/`, draws the OTA and the CMFB into `build/layout/`, and runs the sine bench at the typical corner, printing its figures |
+| `make clkgen-bench` | Runs the clock generator's self-checking testbench and reset test in Icarus on the RTL and on the synthesised gate netlist, printing `bench_failures` and `reset_unknowns` |
+| `make clkgen-flow` | Takes `rtl/clkgen.sv` through the stock OpenROAD flow for sky130hd in `build/clkgen_flow/`, times the routed block at the slow and fast corners with a 5% derate, and prints `route_violations`, `setup_slack_ns` and `hold_slack_ns` |
 | `make test` | Runs `.ci/run`: installs what the build uses, builds from source, runs the script tests and `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and ends with a line `N passed, N failed` |
 
 ## Sign-off
@@ -110,6 +112,7 @@ The ADC must sample on the fall of `sample`. The loop stays closed through C2 un
 | `cells/` | xschem schematics and symbols: `ota`, `cmfb`, `bias`, `switches`, `caparray`, the analog `core` and the stage `howcap` |
 | `layout/` | Magic scripts that draw the OTA and the CMFB from the PDK's device generators (`make layout` writes `build/layout/`) |
 | `rtl/` | The clock generator `clkgen.sv` and its Yosys script |
+| `flow/clkgen/` | The stock-flow configuration, constraints and timing script of the clock generator |
 | `benches/` | ngspice decks, one a row bench, and the stage and core fixtures they include |
 | `scripts/` | Measurement scripts of the sine, psrr and noise benches, the gate-netlist writer and small generators |
 | `signoff/` | The sign-off configuration, the copy of the locked limits and the pending list |

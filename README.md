@@ -117,7 +117,7 @@ The ADC must sample on the fall of `sample`. The loop stays closed through C2 un
 | `scripts/` | Measurement scripts of the sine, psrr and noise benches, the gate-netlist writer and small generators |
 | `signoff/` | The sign-off configuration, the copy of the locked limits and the pending list |
 | `tests/` | Tests of the scripts, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | The design review table, the crossing runs, the layout pictures and notes on each design failure met |
+| `doc/` | The design review table, the crossing runs, the clock generator checks, the layout pictures and notes on each design failure met |
 
 The sine, psrr and noise benches run a script after ngspice: the sine bench fits one constant delay of at most 100 ns between four times the input and the output, the psrr bench takes the DFT of one ripple period of output samples, and the noise bench integrates the phase-1 charge noise of X and the phase-2 output noise over 1 kHz to 10 GHz. Noise is an estimate from `.noise`, because ngspice has no periodic noise analysis.
 

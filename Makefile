@@ -10,7 +10,7 @@ PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 NETLISTS = $(foreach cell,$(LEAVES) core howcap,build/cells/$(cell).spice)
 CONFIG = signoff/howcap.toml
 
-.PHONY: all netlists clkgen layout pictures main check test ci clean
+.PHONY: all netlists clkgen layout pictures main model check test ci clean
 
 all: netlists clkgen layout main
 
@@ -54,6 +54,10 @@ build/clkgen/clkgen.spice: rtl/clkgen.sv rtl/synth.ys scripts/gates_to_spice.py
 # Main job: the sine bench at the typical corner
 main: netlists clkgen layout
 	signoff sim $(CONFIG) sine --corner tt
+
+# Fit the behavioural model at the typical corner and compare it with the transistors
+model: netlists clkgen layout
+	signoff sim $(CONFIG) model --corner tt
 
 # Unit tests of the measurement scripts
 check:

@@ -17,7 +17,7 @@ During reset the OTA's output is held near its last value by a capacitor in its 
 
 ## Results
 
-Every figure below was simulated in ngspice by `signoff`. The OTA and the CMFB come from their extracted layouts (capacitance only) in every bench that holds them, and the bias, switches, capacitor array and clock generator from their schematics, with estimated wire loads between the blocks. `signoff` writes "met on the schematic" whenever any block of a run comes from its schematic. The OTA alone (4775 um2) and the CMFB alone (2104 um2) pass DRC, LVS and their own rows on their extracted layouts in `signoff/ota.toml` and `signoff/cmfb.toml`. The behavioural model does not exist yet. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, and the runs at the crossings of the specification's ranges are in `doc/crossings.md`.
+Every figure below was simulated in ngspice by `signoff`. The OTA and the CMFB come from their extracted layouts (capacitance only) in every bench that holds them, and the bias, switches, capacitor array and clock generator from their schematics, with estimated wire loads between the blocks. `signoff` writes "met on the schematic" whenever any block of a run comes from its schematic. The OTA alone (4775 um2) and the CMFB alone (2104 um2) pass DRC, LVS and their own rows on their extracted layouts in `signoff/ota.toml` and `signoff/cmfb.toml`. The behavioural model's figures come from the model bench described below. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, and the runs at the crossings of the specification's ranges are in `doc/crossings.md`.
 
 <!-- results begin -->
 From the CI run of `.ci/run` on a clean clone (`signoff run signoff/howcap.toml`, verdict SIGNOFF OPEN with every failure on the pending list), on commit 0384ded. The Where column gives the corner, and the Status column the source of each figure.
@@ -69,6 +69,7 @@ You need the SKY130A PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice
 | Command | What it does |
 |---|---|
 | `make` | Netlists the schematics into `build/cells/`, synthesises the clock generator onto sky130_fd_sc_hd into `build/clkgen/`, draws the OTA and the CMFB into `build/layout/`, and runs the sine bench at the typical corner, printing its figures |
+| `make model` | Fits the behavioural model at the typical corner and prints its error against the transistors on the ramp and its SNDR |
 | `make test` | Runs `.ci/run`: installs what the build uses, builds from source, runs the script tests and `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and ends with a line `N passed, N failed` |
 
 ## Sign-off
@@ -110,6 +111,7 @@ The ADC must sample on the fall of `sample`. The loop stays closed through C2 un
 | `cells/` | xschem schematics and symbols: `ota`, `cmfb`, `bias`, `switches`, `caparray`, the analog `core` and the stage `howcap` |
 | `layout/` | Magic scripts that draw the OTA and the CMFB from the PDK's device generators (`make layout` writes `build/layout/`) |
 | `rtl/` | The clock generator `clkgen.sv` and its Yosys script |
+| `model/` | The real-number model `howcap_model.sv` of the stage and its testbench |
 | `benches/` | ngspice decks, one a row bench, and the stage and core fixtures they include |
 | `scripts/` | Measurement scripts of the sine, psrr and noise benches, the gate-netlist writer and small generators |
 | `signoff/` | The sign-off configuration, the copy of the locked limits and the pending list |
@@ -117,5 +119,7 @@ The ADC must sample on the fall of `sample`. The loop stays closed through C2 un
 | `doc/` | The design review table, the crossing runs, the layout pictures and notes on each design failure met |
 
 The sine, psrr and noise benches run a script after ngspice: the sine bench fits one constant delay of at most 100 ns between four times the input and the output, the psrr bench takes the DFT of one ripple period of output samples, and the noise bench integrates the phase-1 charge noise of X and the phase-2 output noise over 1 kHz to 10 GHz. Noise is an estimate from `.noise`, because ngspice has no periodic noise analysis.
+
+The model bench is a script (`scripts/model_bench.py`) that simulates the analog core at the corner through signoff's models and cells, with the same pulse phases as the offset bench. It fits the gain and offset from three held inputs (+0.125 V, zero and -0.125 V), the time constant from the step bench's deck, the supply transfer from the psrr bench's deck and the input-referred noise from the noise bench's deck and script. The model (`model/howcap_model.sv`, run in Icarus with the project's clock generator) then follows a 32-step ramp from -0.15 V to +0.15 V with the input that the transistors saw at each strobe, with its noise off because ngspice's devices make no noise in a transient, and runs alone with its noise on for 4096 samples of a 1 kHz sine at 0.3 V peak-to-peak, whose SNDR comes from a sine fitted at the known frequency. The step bench times the 10% and 1% error crossings of a 1.2 V output step in phase 2, which leaves the slewing out of the time constant.
 
 The sine, start-up, gain, settle and current benches run the whole stage with the clock generator as kit-cell transistors. The offset, psrr and noise benches use the analog core alone and drive the five phases from pulse sources with the clock generator's measured timing into the real phase drivers, to keep the 20-seed runs short. The loop benches do the same with their own pulse sources, and break the loop at the OTA outputs.

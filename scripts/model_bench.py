@@ -165,7 +165,7 @@ def main():
         parameters.update(noise_rms=fitted["noise_rms"])
         records = run_model(binary, "sine_model", sine, parameters, seed, folder)
         sndr = model_fit.sndr_db([r["vout"] for r in records], SINE_HZ, SAMPLE_PERIOD)
-    except (benchlog.BenchDataError, ValueError) as error_message:
+    except (benchlog.BenchDataError, ValueError, OSError) as error_message:
         benchlog.fail(str(error_message))
 
     print(f"max_error_mv = {error * 1e3:.4f}")

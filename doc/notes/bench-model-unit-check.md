@@ -4,8 +4,10 @@ The first full model run at tt printed `max_error_mv = 0.0183`, and signoff left
 the row model_match unmeasured, because a figure a hundred times below its limit
 looked like one printed in volts.
 
-The error is real and small. Of the 32 ramp samples, only the first one after
-reset differs by more than 5 uV from the model (18 uV). The model bench now
+The error is real and small. The transistor side of the comparison is the
+analog core with the OTA and CMFB extracted and the other blocks from their
+schematics. Of its 32 ramp samples, only the first one after reset differs by
+more than 5 uV from the model (18 uV). The model bench now
 lists `max_error_mv` under `as_printed`, and the next run reported 0.0184 mV,
 met, at tt.
 

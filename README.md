@@ -64,7 +64,7 @@ From the CI run of `.ci/run` on a clean clone (`signoff run signoff/howcap.toml`
 
 ## Commands
 
-You need the SKY130A PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Yosys with `read_slang`, Magic, Netgen, KLayout, Python 3 and `signoff` on the path.
+You need the SKY130A PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Yosys with `read_slang`, Magic, Netgen, KLayout, Icarus Verilog, Python 3 and `signoff` on the path.
 
 | Command | What it does |
 |---|---|

@@ -338,10 +338,11 @@ tag xp metal3 -8.94 [expr {($lower_top + $upper_top) / 2.0}]
 tag xn metal3 8.94 [expr {($lower_bottom + $upper_bottom) / 2.0}]
 
 # Join the tail straps and run the fold nodes up to the sources
+# The columns run in the gaps between units, clear of the input gates.
 foreach {x y1 y2 y3} [list \
         0 $in_lower $in_upper "" \
-        -3.0 [expr {$in_lower + 2.7}] [expr {$in_upper + 2.7}] $foldp_low \
-        3.0 [expr {$in_lower - 2.7}] [expr {$in_upper - 2.7}] $foldn_low] {
+        -3.72 [expr {$in_lower + 2.7}] [expr {$in_upper + 2.7}] $foldp_low \
+        3.72 [expr {$in_lower - 2.7}] [expr {$in_upper - 2.7}] $foldn_low] {
     via2 $x $y1
     via2 $x $y2
     set top $y2
@@ -351,6 +352,16 @@ foreach {x y1 y2 y3} [list \
     }
     vwire metal3 $x $y1 $top 0.3
 }
+
+# Balance the supply coupling of the gate straps
+# The fold nodes follow avdd, so fold or supply coupling that xp has and xn lacks turns avdd ripple
+# into a differential charge on X. The fold columns cross the xp straps three times and the xn
+# straps once, and xp also runs nearer the supply wiring. A stub of each column across the lower
+# xn strap and a foldn strip along its right half give xn the same share in the extraction.
+set stub_bottom [expr {$lower_bottom - 0.6}]
+vwire metal3 -3.72 $stub_bottom [expr {$in_lower + 2.7}] 0.3
+vwire metal3 3.72 $stub_bottom [expr {$in_lower - 2.7}] 0.3
+hwire metal3 $lower_bottom 3.57 8.3 0.3
 
 # Draw the guard ring of the input pair
 ring psubdiff psubdiffcont -$inring_x $inring_bottom $inring_x $inring_top

@@ -10,7 +10,7 @@ PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 NETLISTS = $(foreach cell,$(LEAVES) core howcap,build/cells/$(cell).spice)
 CONFIG = signoff/howcap.toml
 
-.PHONY: all netlists clkgen layout pictures main check test ci clean
+.PHONY: all netlists clkgen layout pictures plots main check test ci clean
 
 all: netlists clkgen layout main
 
@@ -41,6 +41,28 @@ pictures: $(foreach cell,$(LAYOUTS),doc/$(cell)-layout.png)
 
 doc/%-layout.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON_KLAYOUT) scripts/layout_png.py $< $@
+
+# Datasheet plots from runs at tt
+PLOT_CONFIG = signoff/plots/plots.toml
+PLOT_RUNS = build/work/plots
+PLOT_PYTHON = build/plots-venv/bin/python
+PLOTS = transfer settle loop noise
+PLOT_BENCH_transfer = plot_transfer
+PLOT_BENCH_settle = plot_settle
+PLOT_BENCH_loop = plot_loop_dm
+PLOT_BENCH_noise = noise
+PLOT_AT_noise = --at temp=125
+
+plots: $(addprefix plot-,$(PLOTS))
+
+.PHONY: $(addprefix plot-,$(PLOTS))
+$(addprefix plot-,$(PLOTS)): plot-%: netlists clkgen layout $(PLOT_PYTHON)
+	signoff sim $(PLOT_CONFIG) $(PLOT_BENCH_$*) --corner tt $(PLOT_AT_$*) --out $(PLOT_RUNS)/$*
+	$(PLOT_PYTHON) scripts/plot_figures.py $* $(PLOT_RUNS)/$*/spec/$(PLOT_BENCH_$*)/tt* doc/plot-$*.png
+
+$(PLOT_PYTHON):
+	$(PYTHON) -m venv build/plots-venv
+	build/plots-venv/bin/pip install -q matplotlib==3.11.2
 
 # Synthesise the clock generator onto kit cells
 clkgen: build/clkgen/clkgen.spice

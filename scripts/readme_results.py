@@ -1,38 +1,245 @@
 #!/usr/bin/env python3
-"""Copy the results table of the last whole sign-off run into the README."""
+"""Results table of the last sign-off run, for the README and the datasheet."""
+import argparse
+import glob
+import hashlib
+import json
 import os
 import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TABLE = os.path.join(ROOT, "build", "signoff", "howcap", "spec", "table.md")
-README = os.path.join(ROOT, "README.md")
+CONFIG = os.path.join("signoff", "howcap.toml")
 BEGIN = "<!-- results begin -->"
 END = "<!-- results end -->"
+TARGETS = ["README.md", os.path.join("doc", "datasheet.md")]
+HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+TRACKED = ["benches", "cells", "layout", "rtl", "scripts", "signoff", "tests/faults"]
+
+# Rows whose figure comes from no ngspice bench of the stage
+FIXED_SOURCES = {
+    "model": "Model",
+    "clkgen": "Logic simulation",
+    "clkgen_flow": "Stock flow",
+}
+KIT_CELLS = "sky130_fd_sc_hd__"
+
+
+class ResultsError(Exception):
+    """The run's outputs are missing, garbled or do not match its commit."""
+
+
+def read_text(path):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            return handle.read()
+    except OSError as error:
+        raise ResultsError(f"cannot read {path}: {error.strerror}") from None
+
+
+def load_config(checkout, name, seen=None):
+    """Return the [[spec]] rows of a configuration and of every file that it includes."""
+    seen = seen if seen is not None else set()
+    if name in seen:
+        raise ResultsError(f"{name} includes itself")
+    seen.add(name)
+    try:
+        config = tomllib.loads(read_text(os.path.join(checkout, name)))
+    except tomllib.TOMLDecodeError as error:
+        raise ResultsError(f"{name}: {error}") from None
+    specs = list(config.get("spec", []))
+    includes = config.get("include", [])
+    for included in [includes] if isinstance(includes, str) else includes:
+        specs += load_config(checkout, included, seen)
+    return specs
+
+
+def parse_table(text):
+    """Split signoff's table.md into its rows, each a list of cells."""
+    lines = [line.strip() for line in text.strip().splitlines()]
+    if len(lines) < 3 or lines[0] != HEADER or not lines[1].startswith("|---"):
+        raise ResultsError("table.md does not begin with signoff's results header")
+    rows = []
+    for number, line in enumerate(lines[2:], 3):
+        if not (line.startswith("|") and line.endswith("|")):
+            raise ResultsError(f"table.md line {number} is not a table row")
+        cells = [cell.strip() for cell in line[1:-1].split("|")]
+        if len(cells) != 8:
+            raise ResultsError(f"table.md line {number} has {len(cells)} cells, expected 8")
+        rows.append(cells)
+    return rows
+
+
+def join_words(words):
+    words = list(words)
+    if len(words) < 2:
+        return "".join(words)
+    return ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def describe_cells(extracted, schematic, kit):
+    """Name the netlists of one bench, extracted blocks first."""
+    parts = []
+    if extracted:
+        parts.append(f"extracted layout ({', '.join(extracted)})")
+    if schematic:
+        parts.append(f"schematic ({', '.join(schematic)})")
+    if kit:
+        parts.append("sky130_fd_sc_hd cells")
+    if not parts:
+        raise ResultsError("a bench lists no cells")
+    text = join_words(parts)
+    return text[0].upper() + text[1:]
+
+
+def bench_source(spec_folder, bench):
+    """Read which blocks every run of a bench simulated from their layout or their schematic."""
+    files = sorted(glob.glob(os.path.join(spec_folder, bench, "*", "cells.spice")))
+    if not files:
+        raise ResultsError(f"no run of bench {bench} left its cells.spice")
+    found = None
+    for path in files:
+        extracted, schematic, kit = [], [], False
+        lines = read_text(path).splitlines()
+        if not lines or not lines[0].startswith("* The cells of bench"):
+            raise ResultsError(f"{path} does not begin with signoff's list of cells")
+        # signoff heads each block's netlist with its name and how it was made
+        for line, following in zip(lines[1:], lines[2:]):
+            if not (line.startswith("* ") and following.lower().startswith(".subckt")):
+                continue
+            name, _, note = line[2:].partition(",")
+            if name.startswith(KIT_CELLS):
+                kit = True
+            elif note.strip() == "extracted by Magic":
+                extracted.append(name)
+            elif note:
+                raise ResultsError(f"{path}: unknown note '{line}'")
+            else:
+                schematic.append(name)
+        result = (tuple(extracted), tuple(schematic), kit)
+        if found is not None and result != found:
+            raise ResultsError(f"the runs of bench {bench} did not simulate the same netlists")
+        found = result
+    return describe_cells(*found)
+
+
+def row_sources(checkout, rows):
+    """Give each table row the source of its figure."""
+    by_about = {}
+    for spec in load_config(checkout, CONFIG):
+        about = spec.get("about", spec.get("name"))
+        if about in by_about:
+            raise ResultsError(f"two rows are described as '{about}'")
+        by_about[about] = spec
+    spec_folder = os.path.join(checkout, "build", "signoff", "howcap", "spec")
+    cache = {}
+    sources = []
+    for cells in rows:
+        spec = by_about.get(cells[0])
+        if spec is None:
+            raise ResultsError(f"no row of {CONFIG} is described as '{cells[0]}'")
+        bench = spec["figure"].split(".")[0]
+        if bench in FIXED_SOURCES:
+            sources.append(FIXED_SOURCES[bench])
+            continue
+        if bench not in cache:
+            cache[bench] = bench_source(spec_folder, bench)
+        sources.append(cache[bench])
+    if len(rows) != len(by_about):
+        raise ResultsError(f"table.md has {len(rows)} rows and {CONFIG} has {len(by_about)}")
+    return sources
+
+
+def git(checkout, *arguments):
+    result = subprocess.run(["git", "-C", checkout, *arguments], capture_output=True)
+    if result.returncode != 0:
+        raise ResultsError(f"git {' '.join(arguments)} failed in {checkout}")
+    return result.stdout
+
+
+def run_commit(checkout, report):
+    """Return the short commit of the run, after checking its inputs against that commit."""
+    commit = git(checkout, "rev-parse", "--short", "HEAD").decode().strip()
+    changed = git(checkout, "status", "--porcelain", "--", *TRACKED).decode().strip()
+    if changed:
+        raise ResultsError(f"the checkout differs from commit {commit}:\n{changed}")
+    inputs = report.get("inputs")
+    if not isinstance(inputs, dict) or not inputs:
+        raise ResultsError("report.json lists no inputs")
+    for path, digest in inputs.items():
+        if path.startswith("build/"):
+            try:
+                with open(os.path.join(checkout, path), "rb") as handle:
+                    data = handle.read()
+            except OSError:
+                raise ResultsError(f"the run's input {path} is missing") from None
+        else:
+            data = git(checkout, "show", f"HEAD:{path}")
+        if hashlib.sha256(data).hexdigest() != digest:
+            raise ResultsError(f"the run's input {path} is not the one of commit {commit}")
+    return commit
+
+
+def results_block(checkout):
+    folder = os.path.join(checkout, "build", "signoff", "howcap")
+    rows = parse_table(read_text(os.path.join(folder, "spec", "table.md")))
+    try:
+        report = json.loads(read_text(os.path.join(folder, "report.json")))
+    except ValueError as error:
+        raise ResultsError(f"report.json: {error}") from None
+    if not isinstance(report, dict):
+        raise ResultsError("report.json is not an object")
+    verdict = report.get("verdict")
+    if not isinstance(verdict, str) or not verdict:
+        raise ResultsError("report.json has no verdict")
+    sources = row_sources(checkout, rows)
+    commit = run_commit(checkout, report)
+    command = "`signoff run signoff/howcap.toml`"
+    if os.path.exists(os.path.join(checkout, "build", "ci-howcap.log")):
+        command += " in a CI run (`.ci/run`)"
+    lines = [
+        BEGIN,
+        f"From {command} with signoff {report.get('version', 'of unknown version')} on commit {commit}, "
+        f"verdict SIGNOFF {verdict}. Where gives the corner or the mismatch sample of the worst figure, "
+        "Status is the verdict that signoff printed for the row, and Source names the netlists that the "
+        "figure was simulated from. signoff prints \"on the schematic\" whenever any block of a run is a "
+        "schematic, so rows whose OTA and CMFB were simulated from their extracted layouts say so too.",
+        "",
+        HEADER + " Source |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for cells, source in zip(rows, sources):
+        lines.append("| " + " | ".join(cells + [source]) + " |")
+    return "\n".join(lines) + "\n", commit
+
+
+def replace_block(path, text, block):
+    start, stop = text.find(BEGIN), text.find(END)
+    if start < 0 or stop < start:
+        raise ResultsError(f"{path} has no results markers")
+    return text[:start] + block + text[stop:]
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: readme_results.py 'name of the run'")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default=ROOT, help="checkout whose build/signoff holds the run (default: this one)")
+    parser.add_argument("--into", default=ROOT, help="checkout whose README and datasheet are written")
+    arguments = parser.parse_args()
     try:
-        with open(TABLE, encoding="utf-8") as handle:
-            table = handle.read().strip()
-        with open(README, encoding="utf-8") as handle:
-            readme = handle.read()
-    except OSError as error:
-        sys.exit(f"error: cannot read {error.filename}: {error.strerror}")
-    if not table.startswith("| Row |"):
-        sys.exit(f"error: {TABLE} is not a results table")
-    start, stop = readme.find(BEGIN), readme.find(END)
-    if start < 0 or stop < start:
-        sys.exit("error: README.md has no results markers")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "unknown"
-    block = (f"{BEGIN}\nFrom {sys.argv[1]}, on commit {commit}. The Where column gives the corner, "
-             f"and the Status column the source of each figure.\n\n{table}\n")
-    with open(README, "w", encoding="utf-8") as handle:
-        handle.write(readme[:start] + block + readme[stop:])
-    print(f"README.md: results table from {TABLE}")
+        print(f"reading the run in {arguments.run}")
+        block, commit = results_block(arguments.run)
+        updates = {}
+        for target in TARGETS:
+            path = os.path.join(arguments.into, target)
+            updates[path] = replace_block(path, read_text(path), block)
+        for path, text in updates.items():
+            with open(path, "w", encoding="utf-8") as handle:
+                handle.write(text)
+            print(f"{path}: results of commit {commit}")
+    except ResultsError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

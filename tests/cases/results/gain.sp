@@ -1,0 +1,2 @@
+* gain bench
+.end

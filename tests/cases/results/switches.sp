@@ -1,0 +1,2 @@
+* switches bench
+.end

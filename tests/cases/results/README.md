@@ -1,0 +1,9 @@
+# Test stage
+
+Text before.
+
+<!-- results begin -->
+old table
+<!-- results end -->
+
+Text after.

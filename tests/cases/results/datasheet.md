@@ -1,0 +1,8 @@
+# Test datasheet
+
+## Results
+
+<!-- results begin -->
+<!-- results end -->
+
+## Area

@@ -197,11 +197,11 @@ def results_block(checkout):
     commit = run_commit(checkout, report)
     command = "`signoff run signoff/howcap.toml`"
     if os.path.exists(os.path.join(checkout, "build", "ci-howcap.log")):
-        command += " in a CI run (`.ci/run`)"
+        command += " in a CI run of `.ci/run`"
     lines = [
         BEGIN,
-        f"From {command} with signoff {report.get('version', 'of unknown version')} on commit {commit}, "
-        f"verdict SIGNOFF {verdict}. Where gives the corner or the mismatch sample of the worst figure, "
+        f"These figures come from {command} (signoff {report.get('version', 'of unknown version')}) on "
+        f"commit {commit}, whose verdict was SIGNOFF {verdict}. Where gives the corner or the mismatch sample of the worst figure, "
         "Status is the verdict that signoff printed for the row, and Source names the netlists that the "
         "figure was simulated from. signoff prints \"on the schematic\" whenever any block of a run is a "
         "schematic, so rows whose OTA and CMFB were simulated from their extracted layouts say so too.",

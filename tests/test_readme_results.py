@@ -107,7 +107,7 @@ class ResultsTest(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         for path in ["README.md", "doc/datasheet.md"]:
             text = self.read(path)
-            self.assertIn(f"on commit {self.commit}, verdict SIGNOFF OPEN", text)
+            self.assertIn(f"(signoff 1.6c) on commit {self.commit}, whose verdict was SIGNOFF OPEN.", text)
             self.assertIn("`signoff run signoff/howcap.toml`", text)
             self.assertNotIn("CI run", text)
             self.assertEqual(self.sources(path), {
@@ -118,7 +118,7 @@ class ResultsTest(unittest.TestCase):
                 "Worst on-resistance of the input and Q switches": SCHEMATIC,
             })
         readme = self.read("README.md")
-        self.assertTrue(readme.startswith("# Test stage\n\nText before.\n\n<!-- results begin -->\nFrom "))
+        self.assertTrue(readme.startswith("# Test stage\n\nText before.\n\n<!-- results begin -->\nThese figures "))
         self.assertTrue(readme.endswith("<!-- results end -->\n\nText after.\n"))
         self.assertNotIn("old table", readme)
         self.assertIn("| 0.0006 | % | ss_hot | 9e-05 | 0.0006 | met on the schematic | Extracted", readme)
@@ -143,7 +143,7 @@ class ResultsTest(unittest.TestCase):
             handle.write("SIGNOFF OPEN howcap\n")
         result = self.run_script()
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertIn("in a CI run (`.ci/run`)", self.read("doc/datasheet.md"))
+        self.assertIn("in a CI run of `.ci/run` (signoff", self.read("doc/datasheet.md"))
 
     def test_missing_table_fails(self):
         print("results: no table")

@@ -4,6 +4,8 @@ Howcap is a fully differential capacitive-reset switched-capacitor gain stage fo
 
 During reset the OTA's output is held near its last value by a capacitor in its feedback path, while the OTA's offset is stored on the input capacitors. The OTA therefore never slews from zero each sample, and neither its offset nor its 1/f noise is amplified. Sampling is delay-free: the output valid at the end of phase 2 belongs to the input of the same phase 2.
 
+The user guide, with the pins, clocking, reset, plots, areas and results, is the [datasheet](doc/datasheet.md).
+
 ```
             +----------- clkgen (SystemVerilog, sky130_fd_sc_hd) <-- clk 16 MHz, rst_n
             | phi1 phi1a phi2 phi2a phi2h                   +--> sample (ADC strobe)
@@ -17,49 +19,49 @@ During reset the OTA's output is held near its last value by a capacitor in its 
 
 ## Results
 
-Every figure below was simulated in ngspice by `signoff`. The OTA and the CMFB come from their extracted layouts (capacitance only) in every bench that holds them, and the bias, switches, capacitor array and clock generator from their schematics, with estimated wire loads between the blocks. `signoff` writes "met on the schematic" whenever any block of a run comes from its schematic. The OTA alone (4775 um2) and the CMFB alone (2104 um2) pass DRC, LVS and their own rows on their extracted layouts in `signoff/ota.toml` and `signoff/cmfb.toml`. The behavioural model does not exist yet. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, and the runs at the crossings of the specification's ranges are in `doc/crossings.md`.
+Every figure below was simulated in ngspice by `signoff`. The OTA and the CMFB come from their extracted layouts (capacitance only) in every bench that holds them, and the bias, switches, capacitor array and clock generator from their schematics, with estimated wire loads between the blocks. The OTA alone (4775 um2) and the CMFB alone (2104 um2) pass DRC, LVS and their own rows on their extracted layouts in `signoff/ota.toml` and `signoff/cmfb.toml`. The behavioural model does not exist yet. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, and the runs at the crossings of the specification's ranges are in `doc/crossings.md`.
 
 <!-- results begin -->
-From the CI run of `.ci/run` on a clean clone (`signoff run signoff/howcap.toml`, verdict SIGNOFF OPEN with every failure on the pending list), on commit 0384ded. The Where column gives the corner, and the Status column the source of each figure.
+These figures come from `signoff run signoff/howcap.toml` in a CI run of `.ci/run` (signoff 1.6c) on commit 120ad51, whose verdict was SIGNOFF OPEN. Where gives the corner or the mismatch sample of the worst figure, Status is the verdict that signoff printed for the row, and Source names the netlists that the figure was simulated from. signoff prints "on the schematic" whenever any block of a run is a schematic, so rows whose OTA and CMFB were simulated from their extracted layouts say so too.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Whole stage, worst sample error against 4 x input, typical | at most 1 | 0.0058 | % | tt | 0.0058 | 0.0058 | met on the schematic |
-| Whole stage, worst sample error against 4 x input, every corner | at most 1 | 0.0075 | % | ss_hot | 0.0058 | 0.0075 | met on the schematic |
-| Samples from power-up to the first of a run of valid outputs | at most 20 | 5 | samples | tt | 5 | 5 | met on the schematic |
-| Gain error from +-0.125 V DC inputs, no trim | at most 0.5 | 0.0006 | % | ss_hot | 9e-05 | 0.0006 | met on the schematic |
-| Gain error, stretch | at most 0.2 | 0.0006 | % | ss_hot | 9e-05 | 0.0006 | met on the schematic (stretch) |
-| Input-referred offset at 3 sigma over 20 mismatch seeds, no trim | at least -1, at most 1 | 0.091705 | mV | tt, 3sigma of 20 samples | -0.055407 | 0.091705 | met on the schematic |
-| Error 400 ns after phase 2 rises, 1.2 V differential step, extracted core | at most 0.1 | 0.0086583 | % | ss_hot | 0.0040083 | 0.0086583 | met on the schematic |
-| Output-referred rejection of 20 mV 100 kHz avdd ripple, worst of 20 seeds | at least 60 | 67.67 | dB | tt sample 7 | 67.67 | 77.11 | met on the schematic |
-| Supply rejection at the worst seed, stretch | at least 70 | 67.67 | dB | tt sample 7 | 67.67 | 77.11 | missed on the schematic (stretch) |
-| Input-referred noise incl. kT/C at 125 C (estimate from .noise) | at most 150 | 83.59 | uV | ff_hot temp=125 | 80.84 | 83.59 | met on the schematic |
-| Differential loop phase margin, phase-2 feedback network | at least 60 | 106.44 | deg | ff_hot | 106.44 | 113.56 | met on the schematic |
-| Common-mode loop phase margin, CMFB capacitors in phase-2 connection | at least 55 | 75.648 | deg | ss_cold | 75.648 | 85.618 | met on the schematic |
-| Analog supply current in operation, typical | at most 1 | 0.44718 | mA | tt | 0.44718 | 0.44718 | met on the schematic |
-| Model against transistors, differential output, 32-step ramp | at most 2 |  | mV |  |  |  | not measured |
-| Model alone, 4096-sample 1 kHz sine, SNDR (recorded) | no limit |  | dB |  |  |  | not measured (stretch) |
-| Self-checking bench of the clock generator against its reference model | at most 0 |  | errors |  |  |  | not measured |
-| Icarus reset test, outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
-| Clock generator routed by the stock flow, violations | at most 0 |  | violations |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Differential loop phase margin, phase-1 feedback network, with the ADC capacitor | at least 55 | 85.29 | deg | ss_cold | 85.29 | 86.491 | met on the schematic |
-| Differential loop phase margin, phase-1 feedback network, ADC capacitor released | at least 55 | 82.182 | deg | ff_hot | 82.182 | 84.164 | met on the schematic |
-| Common-mode loop phase margin, phase-1 connection, with the ADC capacitor | at least 50 | 88.657 | deg | tt | 88.657 | 89.07 | met on the schematic |
-| Common-mode loop phase margin, phase-1 connection, ADC capacitor released | at least 50 | 86.638 | deg | tt | 86.638 | 87.322 | met on the schematic |
-| Differential loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 55 | 68.833 | deg | ss_cold | 68.833 | 105.32 | met on the schematic |
-| Common-mode loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 50 | 74.175 | deg | ss_cold | 74.175 | 81.379 | met on the schematic |
-| Differential loop phase margin in cycle 15, R and Q held by phi2h alone | at least 55 | 65.588 | deg | ss_cold | 65.588 | 87.482 | met on the schematic |
-| Common-mode loop phase margin in cycle 15, R and Q held by phi2h alone | at least 50 | 87.906 | deg | ff_hot | 87.906 | 89.049 | met on the schematic |
-| Largest move of the differential output at the end of each clock cycle from the strobe to the next rise of phi2, +-0.15 V DC inputs | at most 30 | 2.0639 | mV | ss_cold | 0.6443 | 2.0639 | met on the schematic |
-| Held output as above over 20 mismatch seeds, +-0.125 V and zero DC inputs | at most 30 | 3.9074 | mV | tt sample 6 | 0.5297 | 3.9074 | met on the schematic |
-| Samples from the release of rst_n to the first output within 0.1% of 1.2 V of its final value and 30 mV of the input common mode, full-scale input | at most 2 | 1 | samples | tt | 1 | 1 | met on the schematic |
-| Samples from the release of rst_n to a valid output as above over 20 mismatch seeds, +0.125 V input, analog core | at most 2 | 2 | samples | tt sample 7 | 1 | 2 | met on the schematic |
-| Gain error from +-0.125 V DC inputs at 3 sigma over 20 mismatch seeds, no trim | at least -0.5, at most 0.5 | 0.065102 | % | tt, 3sigma of 20 samples | -0.063557 | 0.065102 | met on the schematic |
-| OTA differential DC gain at the output common mode | at least 80 | 99.33 | dB | ss_hot | 99.33 | 104.88 | met on the schematic |
-| Worst on-resistance of the input and Q switches over 0.6 to 1.2 V | at most 3 | 1.2935 | kOhm | ss_cold | 0.23435 | 1.2935 | met on the schematic |
-| ADC strobe falls at least 20 ns before phase 2 ends, so the ADC samples before the CMFB releases the outputs | at least 20 | 31.1 | ns | ss_cold | 31.1 | 31.19 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Whole stage, worst sample error against 4 x input, typical | at most 1 | 0.0058 | % | tt | 0.0058 | 0.0058 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Whole stage, worst sample error against 4 x input, every corner | at most 1 | 0.0075 | % | ss_hot | 0.0058 | 0.0075 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Samples from power-up to the first of a run of valid outputs | at most 20 | 5 | samples | tt | 5 | 5 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Gain error from +-0.125 V DC inputs, no trim | at most 0.5 | 0.0006 | % | ss_hot | 9e-05 | 0.0006 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Gain error, stretch | at most 0.2 | 0.0006 | % | ss_hot | 9e-05 | 0.0006 | met on the schematic (stretch) | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Input-referred offset at 3 sigma over 20 mismatch seeds, no trim | at least -1, at most 1 | 0.091705 | mV | tt, 3sigma of 20 samples | -0.055407 | 0.091705 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Error 400 ns after phase 2 rises, 1.2 V differential step, extracted core | at most 0.1 | 0.0086583 | % | ss_hot | 0.0040083 | 0.0086583 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Output-referred rejection of 20 mV 100 kHz avdd ripple, worst of 20 seeds | at least 60 | 67.67 | dB | tt sample 7 | 67.67 | 77.11 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Supply rejection at the worst seed, stretch | at least 70 | 67.67 | dB | tt sample 7 | 67.67 | 77.11 | missed on the schematic (stretch) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Input-referred noise incl. kT/C at 125 C (estimate from .noise) | at most 150 | 83.59 | uV | ff_hot temp=125 | 80.84 | 83.59 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-2 feedback network | at least 60 | 106.44 | deg | ff_hot | 106.44 | 113.56 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, CMFB capacitors in phase-2 connection | at least 55 | 75.648 | deg | ss_cold | 75.648 | 85.618 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Analog supply current in operation, typical | at most 1 | 0.44718 | mA | tt | 0.44718 | 0.44718 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Model against transistors, differential output, 32-step ramp | at most 2 |  | mV |  |  |  | not measured | Model |
+| Model alone, 4096-sample 1 kHz sine, SNDR (recorded) | no limit |  | dB |  |  |  | not measured (stretch) | Model |
+| Self-checking bench of the clock generator against its reference model | at most 0 |  | errors |  |  |  | not measured | Logic simulation |
+| Icarus reset test, outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured | Logic simulation |
+| Clock generator routed by the stock flow, violations | at most 0 |  | violations |  |  |  | not measured | Stock flow |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | Stock flow |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | Stock flow |
+| Differential loop phase margin, phase-1 feedback network, with the ADC capacitor | at least 55 | 85.29 | deg | ss_cold | 85.29 | 86.491 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-1 feedback network, ADC capacitor released | at least 55 | 82.182 | deg | ff_hot | 82.182 | 84.164 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase-1 connection, with the ADC capacitor | at least 50 | 88.657 | deg | tt | 88.657 | 89.07 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase-1 connection, ADC capacitor released | at least 50 | 86.638 | deg | tt | 86.638 | 87.322 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 55 | 68.833 | deg | ss_cold | 68.833 | 105.32 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 50 | 74.175 | deg | ss_cold | 74.175 | 81.379 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin in cycle 15, R and Q held by phi2h alone | at least 55 | 65.588 | deg | ss_cold | 65.588 | 87.482 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin in cycle 15, R and Q held by phi2h alone | at least 50 | 87.906 | deg | ff_hot | 87.906 | 89.049 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Largest move of the differential output at the end of each clock cycle from the strobe to the next rise of phi2, +-0.15 V DC inputs | at most 30 | 2.0639 | mV | ss_cold | 0.6443 | 2.0639 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Held output as above over 20 mismatch seeds, +-0.125 V and zero DC inputs | at most 30 | 3.9074 | mV | tt sample 6 | 0.5297 | 3.9074 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Samples from the release of rst_n to the first output within 0.1% of 1.2 V of its final value and 30 mV of the input common mode, full-scale input | at most 2 | 1 | samples | tt | 1 | 1 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Samples from the release of rst_n to a valid output as above over 20 mismatch seeds, +0.125 V input, analog core | at most 2 | 2 | samples | tt sample 7 | 1 | 2 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Gain error from +-0.125 V DC inputs at 3 sigma over 20 mismatch seeds, no trim | at least -0.5, at most 0.5 | 0.065102 | % | tt, 3sigma of 20 samples | -0.063557 | 0.065102 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| OTA differential DC gain at the output common mode | at least 80 | 99.33 | dB | ss_hot | 99.33 | 104.88 | met on the schematic | Extracted layout (ota) and schematic (bias) |
+| Worst on-resistance of the input and Q switches over 0.6 to 1.2 V | at most 3 | 1.2935 | kOhm | ss_cold | 0.23435 | 1.2935 | met on the schematic | Schematic (switches, caparray) and sky130_fd_sc_hd cells |
+| ADC strobe falls at least 20 ns before phase 2 ends, so the ADC samples before the CMFB releases the outputs | at least 20 | 31.1 | ns | ss_cold | 31.1 | 31.19 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
 <!-- results end -->
 
 ## Commands
@@ -69,6 +71,8 @@ You need the SKY130A PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice
 | Command | What it does |
 |---|---|
 | `make` | Netlists the schematics into `build/cells/`, synthesises the clock generator onto sky130_fd_sc_hd into `build/clkgen/`, draws the OTA and the CMFB into `build/layout/`, and runs the sine bench at the typical corner, printing its figures |
+| `make plots` | Runs the plot benches at the typical corner and redraws the datasheet's plots in `doc/`, with matplotlib in a virtual environment under `build/` |
+| `scripts/readme_results.py` | Writes the results table of the last whole sign-off run, with the source of each figure, into this README and the datasheet (`--run` names another checkout that holds the run) |
 | `make test` | Runs `.ci/run`: installs what the build uses, builds from source, runs the script tests and `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and ends with a line `N passed, N failed` |
 
 ## Sign-off
@@ -110,11 +114,11 @@ The ADC must sample on the fall of `sample`. The loop stays closed through C2 un
 | `cells/` | xschem schematics and symbols: `ota`, `cmfb`, `bias`, `switches`, `caparray`, the analog `core` and the stage `howcap` |
 | `layout/` | Magic scripts that draw the OTA and the CMFB from the PDK's device generators (`make layout` writes `build/layout/`) |
 | `rtl/` | The clock generator `clkgen.sv` and its Yosys script |
-| `benches/` | ngspice decks, one a row bench, and the stage and core fixtures they include |
+| `benches/` | ngspice decks, one a row bench, the stage and core fixtures they include, and the datasheet's plot decks in `benches/plots/` |
 | `scripts/` | Measurement scripts of the sine, psrr and noise benches, the gate-netlist writer and small generators |
-| `signoff/` | The sign-off configuration, the copy of the locked limits and the pending list |
+| `signoff/` | The sign-off configuration, the copy of the locked limits and the pending list, and in `signoff/plots/` the configuration of the plot benches, which CI does not run |
 | `tests/` | Tests of the scripts, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | The design review table, the crossing runs, the layout pictures and notes on each design failure met |
+| `doc/` | The datasheet and its plots, the design review table, the crossing runs, the layout pictures and notes on each design failure met |
 
 The sine, psrr and noise benches run a script after ngspice: the sine bench fits one constant delay of at most 100 ns between four times the input and the output, the psrr bench takes the DFT of one ripple period of output samples, and the noise bench integrates the phase-1 charge noise of X and the phase-2 output noise over 1 kHz to 10 GHz. Noise is an estimate from `.noise`, because ngspice has no periodic noise analysis.
 

@@ -116,9 +116,10 @@ def figure(rows=1):
     return pyplot, plot, [row[0] for row in axes]
 
 
-def save(pyplot, plot, output):
+def save(pyplot, plot, output, folder):
     plot.tight_layout()
-    plot.savefig(output, dpi=DPI)
+    note = f"Written by scripts/plot_figures.py from {os.path.relpath(folder)}"
+    plot.savefig(output, dpi=DPI, metadata={"Description": note})
     pyplot.close(plot)
 
 
@@ -139,7 +140,7 @@ def draw_transfer(folder, output):
     lower.set_xlabel("Differential input (V)")
     lower.set_ylabel("Output - 4 x input (mV)")
     lower.grid(True, linewidth=0.3)
-    save(pyplot, plot, output)
+    save(pyplot, plot, output, folder)
 
 
 def draw_settle(folder, output):
@@ -160,7 +161,7 @@ def draw_settle(folder, output):
     lower.set_ylabel("Error (% of 1.2 V)")
     lower.legend(loc="upper right", fontsize=8)
     lower.grid(True, linewidth=0.3)
-    save(pyplot, plot, output)
+    save(pyplot, plot, output, folder)
 
 
 def draw_loop(folder, output):
@@ -180,7 +181,7 @@ def draw_loop(folder, output):
     lower.set_xlabel("Frequency (Hz)")
     lower.set_ylabel("Phase (deg)")
     lower.grid(True, which="both", linewidth=0.3)
-    save(pyplot, plot, output)
+    save(pyplot, plot, output, folder)
 
 
 def draw_noise(folder, output):
@@ -195,7 +196,7 @@ def draw_noise(folder, output):
                    f"{hertz(frequencies[-1])}", fontsize=9)
     axis.legend(loc="upper right", fontsize=8)
     axis.grid(True, which="both", linewidth=0.3)
-    save(pyplot, plot, output)
+    save(pyplot, plot, output, folder)
 
 
 PLOTS = {"transfer": draw_transfer, "settle": draw_settle, "loop": draw_loop, "noise": draw_noise}

@@ -204,7 +204,8 @@ def results_block(checkout):
         f"commit {commit}, whose verdict was SIGNOFF {verdict}. Where gives the corner or the mismatch sample of the worst figure, "
         "Status is the verdict that signoff printed for the row, and Source names the netlists that the "
         "figure was simulated from. signoff prints \"on the schematic\" whenever any block of a run is a "
-        "schematic, so rows whose OTA and CMFB were simulated from their extracted layouts say so too.",
+        "schematic, so rows whose OTA and CMFB were simulated from their extracted layouts say so too. "
+        "This block is written by `scripts/readme_results.py`.",
         "",
         HEADER + " Source |",
         "|---|---|---|---|---|---|---|---|---|",

@@ -59,7 +59,9 @@ Push 20 uA into ibias from a source referred to avss. The bias block derives vbn
 
 ## Reset and start-up
 
-Hold rst_n low for at least two sample periods (2 us) after avdd and dvdd have settled. While rst_n is low, phi1, phi1a, phi2 and phi2a are high and phi2h is low. X then sits on vicm, the CMFB ties vcmfb to vcmb and each output to its input pin, and R and Q sit on vicm. The first sample after the release of rst_n is valid.
+Hold rst_n low for at least two sample periods (2 us) after avdd and dvdd have settled. While rst_n is low, phi1, phi1a, phi2 and phi2a are high and phi2h is low. X then sits on vicm, the CMFB ties vcmfb to vcmb and each output to its input pin, and R and Q sit on vicm.
+
+The first sample after the release of rst_n is valid on the whole stage at every corner. Over the 20 mismatch seeds of the analog core, the differential output of the first sample lay within 0.021 mV of its settled value in every seed, but in one seed its common mode lay 43.3 mV below 0.9 V, outside the 30 mV that the start-up rows allow, and the second sample was fully valid. These figures come from the start-up and offset benches of the CI run of commit 120ad51. If your ADC needs the output common mode within 30 mV, discard the first sample.
 
 Note that about 2 to 7 uA flows between each output and its input pin through the CMFB's switches during reset. Your input source carries this current as long as rst_n is low.
 

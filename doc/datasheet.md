@@ -53,7 +53,7 @@ The strobe falls 406.25 ns after phi2 rises, which is 31.25 ns before phase 2 en
 
 ## Driving the input and the bias
 
-Drive inp and inn from a source of up to 5 kOhm on each side, at a common mode of 0.9 V, with at most 0.3 V peak-to-peak between them (each pin within 0.75 to 1.05 V). C1 (2 pF on each side) is switched to the pins during phase 2 and to vicm during phase 1, so your source sees a switched capacitive load. Every bench drives the stage through 5 kOhm, so the settling and gain rows include the source. The output common mode follows the input common mode, because the CMFB takes its reference from the input pins.
+Drive inp and inn from a source of up to 5 kOhm on each side, at a common mode of 0.9 V, with at most 0.3 V peak-to-peak between them (each pin within 0.75 to 1.05 V). C1 (2 pF on each side) is switched to the pins during phase 2 and to vicm during phase 1, so your source sees a switched capacitive load. Every stage and core bench drives the input through 5 kOhm, so the settling and gain rows include the source. The output common mode follows the input common mode, because the CMFB takes its reference from the input pins.
 
 Push 20 uA into ibias from a source referred to avss. The bias block derives vbn, vbnc, vbp, vbpc, vicm and vcmb from it for the OTA, the CMFB and the switches.
 
@@ -85,7 +85,7 @@ Offset and gain are untrimmed. The stage has no trim input, and every offset and
 
 ## Plots
 
-Each plot was made by `make plots` on commit 8cde310 from the run named in its caption, at tt. Every run simulated the OTA and the CMFB from their extracted layouts and the other blocks from their schematics. The plots are written by `scripts/plot_figures.py`.
+Each plot was made by `make plots` on commit b9ef1ca from the run named in its caption, at tt. Every run simulated the OTA and the CMFB from their extracted layouts and the other blocks from their schematics. The plots are written by `scripts/plot_figures.py`.
 
 ![Strobed output against input](plot-transfer.png)
 
@@ -129,7 +129,7 @@ The OTA and the CMFB are drawn. The other blocks exist as schematics only and no
 The behavioural model, the clock generator's logic bench and its flow through the stock OpenROAD flow are not built yet, so their rows read "not measured". Every row that is not met stands on the project's pending list.
 
 <!-- results begin -->
-These figures come from `signoff run signoff/howcap.toml` in a CI run of `.ci/run` (signoff 1.6c) on commit 120ad51, whose verdict was SIGNOFF OPEN. Where gives the corner or the mismatch sample of the worst figure, Status is the verdict that signoff printed for the row, and Source names the netlists that the figure was simulated from. signoff prints "on the schematic" whenever any block of a run is a schematic, so rows whose OTA and CMFB were simulated from their extracted layouts say so too.
+These figures come from `signoff run signoff/howcap.toml` in a CI run of `.ci/run` (signoff 1.6c) on commit 120ad51, whose verdict was SIGNOFF OPEN. Where gives the corner or the mismatch sample of the worst figure, Status is the verdict that signoff printed for the row, and Source names the netlists that the figure was simulated from. signoff prints "on the schematic" whenever any block of a run is a schematic, so rows whose OTA and CMFB were simulated from their extracted layouts say so too. This block is written by `scripts/readme_results.py`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|

@@ -94,7 +94,7 @@ You need the SKY130A PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice
 
 ## Clocking
 
-One sample is 16 master cycles of 62.5 ns. Cycle 0 begins at the first rising edge of `clk` that samples `rst_n` high. While `rst_n` is low, phi1, phi1a, phi2 and phi2a are high and phi2h is low, so X sits on vicm, the CMFB ties vcmfb to vcmb and each output to its input pin, and R and Q sit on vicm. You must hold `rst_n` low for at least two sample periods after the supplies settle, and the first sample after its release is then valid. In reset about 2 to 7 uA flows between each output and its input pin through the CMFB's switches.
+One sample is 16 master cycles of 62.5 ns. Cycle 0 begins at the first rising edge of `clk` that samples `rst_n` high. While `rst_n` is low, phi1, phi1a, phi2 and phi2a are high and phi2h is low, so X sits on vicm, the CMFB ties vcmfb to vcmb and each output to its input pin, and R and Q sit on vicm. You must hold `rst_n` low for at least two sample periods after the supplies settle, and the first sample after its release is then valid. In reset the CMFB's switches pull each output to its input pin, and the datasheet gives the current that this draws through the input source.
 
 | Signal | High in cycles | Note |
 |---|---|---|

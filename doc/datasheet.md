@@ -63,7 +63,17 @@ Hold rst_n low for at least two sample periods (2 us) after avdd and dvdd have s
 
 The first sample after the release of rst_n is valid on the whole stage at every corner. Over the 20 mismatch seeds of the analog core, the differential output of the first sample lay within 0.021 mV of its settled value in every seed, but in one seed its common mode lay 43.3 mV below 0.9 V, outside the 30 mV that the start-up rows allow, and the second sample was fully valid. These figures come from the start-up and offset benches of the CI run of commit 120ad51. If your ADC needs the output common mode within 30 mV, discard the first sample.
 
-Note that about 2 to 7 uA flows between each output and its input pin through the CMFB's switches during reset. Your input source carries this current as long as rst_n is low.
+While rst_n is low, the CMFB's switches pull each output to its input pin, so a current flows through your input source until the outputs have settled. It is largest when reset begins and falls as the reset goes on.
+
+| From this time in reset | Largest current through one input pin |
+|---|---|
+| 0.2 us | 66.7 uA |
+| 0.5 us | 39.7 uA |
+| 1 us | 12.1 uA |
+| 1.5 us | 5.8 uA |
+| 2.2 us | -0.15 to 3.26 uA (positive out of the pin) |
+
+These figures come from `signoff sim signoff/plots/plots.toml reset_current --corner tt,ss_cold,ss_hot,ff_hot --at vdm=-0.15,0,0.15` on commit fd7798a (12 runs), which simulates the whole stage with the OTA and the CMFB extracted and the other blocks as schematics. Each run starts from the DC operating point with rst_n low, and the first clock edge applies the reset state 31 ns later. Note that 66.7 uA drops 0.33 V across a 5 kOhm source.
 
 A conversion during which rst_n falls is invalid, because sample falls half a cycle after the reset state is applied. Discard the ADC result of that sample.
 

@@ -130,7 +130,7 @@ The OTA and the CMFB are drawn. The other blocks exist as schematics only and no
 | OTA | 4775.1 | Drawn. `ota.area_um2` of `signoff run signoff/ota.toml` in the CI run of commit 120ad51 |
 | CMFB | 2103.7 | Drawn. `cmfb.area_um2` of `signoff run signoff/cmfb.toml` in the same run |
 | Capacitor array | about 10480 (estimate) | Not drawn. 6 x 6 cap_mim_m3_1 units of 15.66 x 15.66 um (12 in use, 24 dummies), capm edges 1.6 um apart as in the OTA, and 0.2 um of bottom plate around the array |
-| Clock generator | 372.9 (estimate) | Not placed. Cell area of its 40 sky130_fd_sc_hd cells from the Yosys synthesis (`make clkgen`), before placement and routing |
+| Clock generator | 372.9 (estimate) | Not placed. Cell area of its 40 sky130_fd_sc_hd cells from the Yosys synthesis (`make clkgen`) of commit 120ad51, before placement and routing |
 | Bias generator, switches | not estimated | Not drawn |
 | Whole stage | at least 17730 (estimate) | Sum of the four figures above, without the bias generator, the switches, wiring and spacing |
 

@@ -23,9 +23,12 @@ Each row below gives the worst figure of a row over every run of one command, an
 | switches | as for ota, with dvdd equal to vdd (20 runs) | ron_max_kohm | 1.29 kOhm | ss_lowrc, 1.62 V, -40 C | at most 3 | schematic | `signoff sim signoff/crossings/crossings.toml switches --corner CORNER --at vdd=V --at dvdd=V --at temp=T`, one run each |
 | cmfb | as for switches (20 runs) | level_error_mv | -1.45 mV | ff_lowrc, 1.98 V, 125 C | -10 to 10 | CMFB extracted, bias schematic | `signoff sim signoff/crossings/cmfb.toml cmfb --corner CORNER --at vdd=V --at dvdd=V --at temp=T`, one run each |
 | settle | ff_lowrc, 1.62 V, 125 C, maximum step 2 ns and 0.5 ns | error_pct | 0.00876 % (2 ns), 0.00877 % (0.5 ns) | ff_lowrc, 1.62 V, 125 C | at most 0.1 | OTA and CMFB extracted, rest schematic, clock generator as transistors | `signoff sim signoff/crossings/crossings.toml settle --corner ff_lowrc --at vdd=1.62 --at dvdd=1.62 --at temp=125`, and the same on a copy of the deck with a 0.5 ns maximum step |
+| step | 7 corners, vdd = dvdd = 1.62 V, -40 and 125 C (14 runs) | tau_ns | 31.5 ns | ss_highrc, 1.62 V, 125 C | at most 35 | OTA and CMFB extracted, rest schematic | `signoff sim signoff/crossings/crossings.toml step --corner tt_typrc,ss_lowrc,ss_highrc,ff_lowrc,ff_highrc,sf_typrc,fs_typrc --at vdd=1.62 --at dvdd=1.62 --at temp=-40,125` |
 
 The OTA bench has no dvdd, so its runs set vdd and temperature only. The settle run at ff_lowrc is the one that found the counter skip of `doc/notes/clkgen-counter-step.md`, and it is listed with the step quartered as that note reports.
 
 The loop benches started at every one of the 56 combinations of each, which they did not before the fix of their DC paths (see `doc/notes/bench-loop-choke-precision.md`). The cycle-15 differential margin comes closest to its row, at 55.2 degrees with sf devices at -40 C, avdd at 1.98 V and dvdd at 1.62 V.
 
 The gain bench also prints the error of the two samples after one +0.3 V over-range sample. The first is off by up to 50.9 mV at 125 C and 1.62 V (fs), and by at most 4.8 mV at 1.98 V. The second is within 0.01 mV at every crossing, so the stage recovers in two samples.
+
+The OTA layout gained the balancing pieces of `doc/notes/ota-layout-supply-coupling.md` after the runs above, except the step runs, which were made with it. Only the closest crossing was rerun on the new layout: loop_dm at sf_typrc, vdd 1.98 V, dvdd 1.62 V and -40 C gave a cycle-15 margin of 55.1 degrees and a margin after the strobe of 60.6 degrees, both still met. The other crossings were not rerun.

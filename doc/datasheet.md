@@ -123,20 +123,20 @@ Layout of the CMFB, drawn in Magic.
 
 ## Area
 
-The OTA and the CMFB are drawn. The other blocks exist as schematics only and nothing is placed at the stage level yet, so the area of the whole stage is an estimate from its parts.
+The OTA and the CMFB are drawn, and the clock generator is placed and routed by the stock OpenROAD flow. The other blocks exist as schematics only and nothing is placed at the stage level, so the area of the whole stage is an estimate from its parts.
 
 | Block | Area (um2) | Basis |
 |---|---|---|
 | OTA | 4775.1 | Drawn. `ota.area_um2` of `signoff run signoff/ota.toml` in the CI run of commit 120ad51 |
 | CMFB | 2103.7 | Drawn. `cmfb.area_um2` of `signoff run signoff/cmfb.toml` in the same run |
 | Capacitor array | about 10480 (estimate) | Not drawn. 6 x 6 cap_mim_m3_1 units of 15.66 x 15.66 um (12 in use, 24 dummies), capm edges 1.6 um apart as in the OTA, and 0.2 um of bottom plate around the array |
-| Clock generator | 372.9 (estimate) | Not placed. Cell area of its 40 sky130_fd_sc_hd cells from the Yosys synthesis (`make clkgen`) of commit 120ad51, before placement and routing |
+| Clock generator | 1600 | Placed and routed. The 40 x 40 um core of the stock flow in the `clkgen_flow` bench (`signoff sim signoff/howcap.toml clkgen_flow` on commit c602c97), which holds 554.3 um2 of cells. The flow's 60 x 60 um die only makes room for its power ring |
 | Bias generator, switches | not estimated | Not drawn |
-| Whole stage | at least 17730 (estimate) | Sum of the four figures above, without the bias generator, the switches, wiring and spacing |
+| Whole stage | at least 18960 (estimate) | Sum of the four figures above, without the bias generator, the switches, wiring and spacing |
 
 ## Results
 
-The behavioural model, the clock generator's logic bench and its flow through the stock OpenROAD flow are not built yet, so their rows read "not measured". Every row that is not met stands on the project's pending list.
+Every row that is not met stands on the project's pending list.
 
 <!-- results begin -->
 These figures come from `signoff run signoff/howcap.toml` in a CI run of `.ci/run` (signoff 1.6c) on commit 120ad51, whose verdict was SIGNOFF OPEN. Where gives the corner or the mismatch sample of the worst figure, Status is the verdict that signoff printed for the row, and Source names the netlists that the figure was simulated from. signoff prints "on the schematic" whenever any block of a run is a schematic, so rows whose OTA and CMFB were simulated from their extracted layouts say so too. This block is written by `scripts/readme_results.py`.

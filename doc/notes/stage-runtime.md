@@ -1,0 +1,23 @@
+# Run time of the whole-stage benches
+
+## What failed
+
+The whole-stage benches take longer than their one-thread budgets. In the CI run of commit 0384ded the sine bench took 538 s at tt against 150 s, start-up 341 s against 150, gain 232 s against 120, settle 217 s against 90 and current 140 s against 60.
+
+## Cause
+
+Each bench carries the clock generator as about 40 kit cells of transistors, whose edges every 31.25 ns set the time step. The stage fixture keeps trtol at 7, because a larger value lets a step skip a flip-flop's clock edge (`doc/notes/clkgen-counter-step.md`). The extracted OTA and CMFB add their capacitance nodes.
+
+## Attempts
+
+Each attempt ran the sine bench at tt on a copy of the deck beside an unchanged one, started together with `signoff sim signoff/howcap.toml sine sine_vN --corner tt` on commit d5e8da2, so both shared the machine in the same way.
+
+| Attempt | Change | Unchanged deck | Changed deck | Figures |
+|---|---|---|---|---|
+| 1 | maximum time step 8 ns in place of 2 ns | 691 s | 647 s | error 0.0045 %, delay 26.10 ns, as unchanged |
+| 2 | `.options klu` (sparse solver) | 691 s | stopped after 1300 s, unfinished | none |
+| 3 | reltol 1e-3 in place of 1e-4 | 584 s | 294 s | 13 of 16 strobes missing, because the clock generator's counter lost states |
+
+## Result
+
+None of the three gives a deck that keeps its figures and meets the budget, so the row stays on the pending list with its best figure, 647 s for the sine bench (attempt 1), which saves too little to be worth the change. The whole CI run stays inside its 30-minute aim, because the benches run in parallel.

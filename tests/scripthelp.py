@@ -17,12 +17,17 @@ def run_script(name, files):
         environment = dict(os.environ, SIGNOFF_DIR=folder)
         result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", name)],
                                 capture_output=True, text=True, env=environment, cwd=ROOT)
+    return result, figures_of(result.stdout)
+
+
+def figures_of(text):
+    """The 'name = number' lines that a script printed, as a dictionary."""
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         key, sep, value = line.partition(" = ")
         if sep:
             figures[key.strip()] = float(value)
-    return result, figures
+    return figures
 
 
 def case(name):

@@ -5,7 +5,7 @@ import sys
 import tempfile
 import unittest
 
-from scripthelp import ROOT
+from scripthelp import ROOT, figures_of
 
 CASES = os.path.join(ROOT, "tests", "cases", "flow_figures")
 SCRIPT = os.path.join(ROOT, "scripts", "flow_figures.py")
@@ -39,12 +39,7 @@ def run_parser(files, timing_order=("slow", "fast"), metrics="route.json", drc="
         for corner in timing_order:
             command += ["--timing", f"{corner}={os.path.join(folder, f'timing_{corner}.rpt')}"]
         result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
-    figures = {}
-    for line in result.stdout.splitlines():
-        key, sep, value = line.partition(" = ")
-        if sep:
-            figures[key.strip()] = float(value)
-    return result, figures
+    return result, figures_of(result.stdout)
 
 
 def clean_run(slow=None, fast=None):

@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import benchlog  # noqa: E402
 import model_bench  # noqa: E402
 import model_fit  # noqa: E402
+from scripthelp import figures_of  # noqa: E402
 
 SOURCES = ["model/howcap_model.sv", "rtl/clkgen.sv", "model/howcap_model_tb.sv"]
 AMPLIFY_NS = 406.25
@@ -155,12 +156,7 @@ class FitTest(unittest.TestCase):
         result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "model_fit.py")],
                                 capture_output=True, text=True, check=False, cwd=ROOT,
                                 env=dict(os.environ, SIGNOFF_DIR=self.folder))
-        figures = {}
-        for line in result.stdout.splitlines():
-            key, sep, value = line.partition(" = ")
-            if sep:
-                figures[key.strip()] = float(value)
-        return result, figures
+        return result, figures_of(result.stdout)
 
     def test_known_parameters(self):
         print("fit: gain 4.02, offset +0.5 mV, tau 23 ns, 60 dB and 62.65 uV")

@@ -19,7 +19,7 @@ TRACKED = ["benches", "cells", "layout", "rtl", "scripts", "signoff", "tests/fau
 
 # Rows whose figure comes from no ngspice bench of the stage
 FIXED_SOURCES = {
-    "model": "Model",
+    "model": "Model, fitted from and compared with the analog core (OTA and CMFB extracted)",
     "clkgen": "Logic simulation",
     "clkgen_flow": "Stock flow",
 }

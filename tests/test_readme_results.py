@@ -112,7 +112,8 @@ class ResultsTest(unittest.TestCase):
             self.assertNotIn("CI run", text)
             self.assertEqual(self.sources(path), {
                 "Gain error from +-0.125 V DC inputs, no trim": EXTRACTED,
-                "Model against transistors, differential output, 32-step ramp": "Model",
+                "Model against transistors, differential output, 32-step ramp":
+                    "Model, fitted from and compared with the analog core (OTA and CMFB extracted)",
                 "Icarus reset test, outputs unknown after reset": "Logic simulation",
                 "Clock generator routed by the stock flow, violations": "Stock flow",
                 "Worst on-resistance of the input and Q switches": SCHEMATIC,

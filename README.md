@@ -19,47 +19,48 @@ The user guide, with the pins, clocking, reset, plots, areas and results, is the
 
 ## Results
 
-Every figure below was simulated in ngspice by `signoff`. The OTA and the CMFB come from their extracted layouts (capacitance only) in every bench that holds them, and the bias, switches, capacitor array and clock generator from their schematics, with estimated wire loads between the blocks. The OTA alone (4775 um2) and the CMFB alone (2104 um2) pass DRC, LVS and their own rows on their extracted layouts in `signoff/ota.toml` and `signoff/cmfb.toml`. The behavioural model's figures come from the model bench described below. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, and the runs at the crossings of the specification's ranges are in `doc/crossings.md`.
+The analog figures below were simulated in ngspice through `signoff`, the clock generator's logic rows in Icarus Verilog and its route and slack rows by the stock OpenROAD flow. The OTA and the CMFB come from their extracted layouts (capacitance only) in every bench that holds them, and the bias, switches, capacitor array and clock generator from their schematics, with estimated wire loads between the blocks. The OTA alone (4775 um2) and the CMFB alone (2104 um2) pass DRC, LVS and their own rows on their extracted layouts in `signoff/ota.toml` and `signoff/cmfb.toml`. The behavioural model's figures come from the model bench described below. Every row of the specification is met in the run below. The one item still open, the run time of the whole-stage benches, is listed in `signoff/pending`, and the runs at the crossings of the specification's ranges are in `doc/crossings.md`.
 
 <!-- results begin -->
-These figures come from `signoff run signoff/howcap.toml` in a CI run of `.ci/run` (signoff 1.6c) on commit 120ad51, whose verdict was SIGNOFF OPEN. Where gives the corner or the mismatch sample of the worst figure, Status is the verdict that signoff printed for the row, and Source names the netlists that the figure was simulated from. signoff prints "on the schematic" whenever any block of a run is a schematic, so rows whose OTA and CMFB were simulated from their extracted layouts say so too. This block is written by `scripts/readme_results.py`.
+These figures come from `signoff run signoff/howcap.toml` in a CI run of `.ci/run` (signoff 1.6c) on commit 8ca1be2, whose verdict was SIGNOFF PASS. Where gives the corner or the mismatch sample of the worst figure, Status is the verdict that signoff printed for the row, and Source names the netlists that the figure was simulated from. signoff prints "on the schematic" whenever any block of a run is a schematic, so rows whose OTA and CMFB were simulated from their extracted layouts say so too. This block is written by `scripts/readme_results.py`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Whole stage, worst sample error against 4 x input, typical | at most 1 | 0.0058 | % | tt | 0.0058 | 0.0058 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Whole stage, worst sample error against 4 x input, every corner | at most 1 | 0.0075 | % | ss_hot | 0.0058 | 0.0075 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Whole stage, worst sample error against 4 x input, typical | at most 1 | 0.0045 | % | tt | 0.0045 | 0.0045 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Whole stage, worst sample error against 4 x input, every corner | at most 1 | 0.0061 | % | ss_hot | 0.0045 | 0.0061 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
 | Samples from power-up to the first of a run of valid outputs | at most 20 | 5 | samples | tt | 5 | 5 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Gain error from +-0.125 V DC inputs, no trim | at most 0.5 | 0.0006 | % | ss_hot | 9e-05 | 0.0006 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Gain error, stretch | at most 0.2 | 0.0006 | % | ss_hot | 9e-05 | 0.0006 | met on the schematic (stretch) | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Input-referred offset at 3 sigma over 20 mismatch seeds, no trim | at least -1, at most 1 | 0.091705 | mV | tt, 3sigma of 20 samples | -0.055407 | 0.091705 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Error 400 ns after phase 2 rises, 1.2 V differential step, extracted core | at most 0.1 | 0.0086583 | % | ss_hot | 0.0040083 | 0.0086583 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Output-referred rejection of 20 mV 100 kHz avdd ripple, worst of 20 seeds | at least 60 | 67.67 | dB | tt sample 7 | 67.67 | 77.11 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Supply rejection at the worst seed, stretch | at least 70 | 67.67 | dB | tt sample 7 | 67.67 | 77.11 | missed on the schematic (stretch) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Input-referred noise incl. kT/C at 125 C (estimate from .noise) | at most 150 | 83.59 | uV | ff_hot temp=125 | 80.84 | 83.59 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin, phase-2 feedback network | at least 60 | 106.44 | deg | ff_hot | 106.44 | 113.56 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, CMFB capacitors in phase-2 connection | at least 55 | 75.648 | deg | ss_cold | 75.648 | 85.618 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Gain error from +-0.125 V DC inputs, no trim | at most 0.5 | 0.00055 | % | ss_hot | 0.0001 | 0.00055 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Gain error, stretch | at most 0.2 | 0.00055 | % | ss_hot | 0.0001 | 0.00055 | met on the schematic (stretch) | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Input-referred offset at 3 sigma over 20 mismatch seeds, no trim | at least -1, at most 1 | 0.073035 | mV | tt, 3sigma of 20 samples | -0.070378 | 0.073035 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Error 400 ns after phase 2 rises, 1.2 V differential step, extracted core | at most 0.1 | 0.0086833 | % | ss_hot | 0.0040083 | 0.0086833 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Output-referred rejection of 20 mV 100 kHz avdd ripple, worst of 20 seeds | at least 60 | 72.74 | dB | tt sample 7 | 72.74 | 93.28 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Supply rejection at the worst seed, stretch | at least 70 | 72.74 | dB | tt sample 7 | 72.74 | 93.28 | met on the schematic (stretch) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Input-referred noise incl. kT/C at 125 C (estimate from .noise) | at most 150 | 83.6 | uV | ff_hot temp=125 | 80.86 | 83.6 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-2 feedback network | at least 60 | 106.43 | deg | ff_hot | 106.43 | 113.55 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, CMFB capacitors in phase-2 connection | at least 55 | 75.647 | deg | ss_cold | 75.647 | 85.617 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
 | Analog supply current in operation, typical | at most 1 | 0.44718 | mA | tt | 0.44718 | 0.44718 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Model against transistors, differential output, 32-step ramp | at most 2 |  | mV |  |  |  | not measured | Model |
-| Model alone, 4096-sample 1 kHz sine, SNDR (recorded) | no limit |  | dB |  |  |  | not measured (stretch) | Model |
-| Self-checking bench of the clock generator against its reference model | at most 0 |  | errors |  |  |  | not measured | Logic simulation |
-| Icarus reset test, outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured | Logic simulation |
-| Clock generator routed by the stock flow, violations | at most 0 |  | violations |  |  |  | not measured | Stock flow |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | Stock flow |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | Stock flow |
-| Differential loop phase margin, phase-1 feedback network, with the ADC capacitor | at least 55 | 85.29 | deg | ss_cold | 85.29 | 86.491 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin, phase-1 feedback network, ADC capacitor released | at least 55 | 82.182 | deg | ff_hot | 82.182 | 84.164 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, phase-1 connection, with the ADC capacitor | at least 50 | 88.657 | deg | tt | 88.657 | 89.07 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, phase-1 connection, ADC capacitor released | at least 50 | 86.638 | deg | tt | 86.638 | 87.322 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 55 | 68.833 | deg | ss_cold | 68.833 | 105.32 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 50 | 74.175 | deg | ss_cold | 74.175 | 81.379 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin in cycle 15, R and Q held by phi2h alone | at least 55 | 65.588 | deg | ss_cold | 65.588 | 87.482 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin in cycle 15, R and Q held by phi2h alone | at least 50 | 87.906 | deg | ff_hot | 87.906 | 89.049 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Largest move of the differential output at the end of each clock cycle from the strobe to the next rise of phi2, +-0.15 V DC inputs | at most 30 | 2.0639 | mV | ss_cold | 0.6443 | 2.0639 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Held output as above over 20 mismatch seeds, +-0.125 V and zero DC inputs | at most 30 | 3.9074 | mV | tt sample 6 | 0.5297 | 3.9074 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Model against transistors, differential output, 32-step ramp | at most 2 | 0.0193 | mV | tt | 0.0193 | 0.0193 | met on the schematic | Model, fitted from and compared with the analog core (OTA and CMFB extracted) |
+| Model alone, 4096-sample 1 kHz sine, SNDR (recorded) | no limit | 63.63 | dB | tt | 63.63 | 63.63 | measured on the schematic (stretch) | Model, fitted from and compared with the analog core (OTA and CMFB extracted) |
+| Self-checking bench of the clock generator against its reference model | at most 0 | 0 | errors | tt | 0 | 0 | met | Logic simulation |
+| Icarus reset test, outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met | Logic simulation |
+| Clock generator routed by the stock flow, violations | at most 0 | 0 | violations | tt | 0 | 0 | met | Stock flow |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 15.877 | ns | tt | 15.877 | 15.877 | met | Stock flow |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1217 | ns | tt | 0.1217 | 0.1217 | met | Stock flow |
+| Differential loop phase margin, phase-1 feedback network, with the ADC capacitor | at least 55 | 85.289 | deg | ss_cold | 85.289 | 86.489 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-1 feedback network, ADC capacitor released | at least 55 | 82.177 | deg | ff_hot | 82.177 | 84.161 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase-1 connection, with the ADC capacitor | at least 50 | 88.656 | deg | tt | 88.656 | 89.069 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase-1 connection, ADC capacitor released | at least 50 | 86.636 | deg | tt | 86.636 | 87.319 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 55 | 68.777 | deg | ss_cold | 68.777 | 105.29 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 50 | 74.171 | deg | ss_cold | 74.171 | 81.375 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin in cycle 15, R and Q held by phi2h alone | at least 55 | 65.532 | deg | ss_cold | 65.532 | 87.431 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin in cycle 15, R and Q held by phi2h alone | at least 50 | 87.903 | deg | ff_hot | 87.903 | 89.046 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Largest move of the differential output at the end of each clock cycle from the strobe to the next rise of phi2, +-0.15 V DC inputs | at most 30 | 2.0613 | mV | ss_cold | 0.4135 | 2.0613 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Held output as above over 20 mismatch seeds, +-0.125 V and zero DC inputs | at most 30 | 3.6114 | mV | tt sample 1 | 0.5265 | 3.6114 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
 | Samples from the release of rst_n to the first output within 0.1% of 1.2 V of its final value and 30 mV of the input common mode, full-scale input | at most 2 | 1 | samples | tt | 1 | 1 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
 | Samples from the release of rst_n to a valid output as above over 20 mismatch seeds, +0.125 V input, analog core | at most 2 | 2 | samples | tt sample 7 | 1 | 2 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Gain error from +-0.125 V DC inputs at 3 sigma over 20 mismatch seeds, no trim | at least -0.5, at most 0.5 | 0.065102 | % | tt, 3sigma of 20 samples | -0.063557 | 0.065102 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Gain error from +-0.125 V DC inputs at 3 sigma over 20 mismatch seeds, no trim | at least -0.5, at most 0.5 | 0.065107 | % | tt, 3sigma of 20 samples | -0.063569 | 0.065107 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
 | OTA differential DC gain at the output common mode | at least 80 | 99.33 | dB | ss_hot | 99.33 | 104.88 | met on the schematic | Extracted layout (ota) and schematic (bias) |
+| Closed-loop time constant in phase 2, from the 10% and 1% error crossings of a 1.2 V differential output step, analog core with 2 pF ADC loads | at most 35 | 31.517 | ns | ss_hot | 23.369 | 31.517 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
 | Worst on-resistance of the input and Q switches over 0.6 to 1.2 V | at most 3 | 1.2935 | kOhm | ss_cold | 0.23435 | 1.2935 | met on the schematic | Schematic (switches, caparray) and sky130_fd_sc_hd cells |
 | ADC strobe falls at least 20 ns before phase 2 ends, so the ADC samples before the CMFB releases the outputs | at least 20 | 31.1 | ns | ss_cold | 31.1 | 31.19 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
 <!-- results end -->

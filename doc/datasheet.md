@@ -61,7 +61,7 @@ Push 20 uA into ibias from a source referred to avss. The bias block derives vbn
 
 Hold rst_n low for at least two sample periods (2 us) after avdd and dvdd have settled. While rst_n is low, phi1, phi1a, phi2 and phi2a are high and phi2h is low. X then sits on vicm, the CMFB ties vcmfb to vcmb and each output to its input pin, and R and Q sit on vicm.
 
-The first sample after the release of rst_n is valid on the whole stage at every corner. Over the 20 mismatch seeds of the analog core, the differential output of the first sample lay within 0.021 mV of its settled value in every seed, but in one seed its common mode lay 43.3 mV below 0.9 V, outside the 30 mV that the start-up rows allow, and the second sample was fully valid. These figures come from the start-up and offset benches of the CI run of commit 120ad51. If your ADC needs the output common mode within 30 mV, discard the first sample.
+The first sample after the release of rst_n is valid on the whole stage at every corner. Over the 20 mismatch seeds of the analog core, the differential output of the first sample lay within 0.022 mV of its settled value in every seed, but in one seed its common mode lay 43.3 mV below 0.9 V, outside the 30 mV that the start-up rows allow, and the second sample was fully valid. These figures come from the start-up and offset benches of the CI run of commit 8ca1be2. If your ADC needs the output common mode within 30 mV, discard the first sample.
 
 While rst_n is low, the CMFB's switches pull each output to its input pin, so a current flows through your input source until the outputs have settled. It is largest when reset begins and falls as the reset goes on.
 
@@ -84,7 +84,7 @@ An input beyond the 0.3 V peak-to-peak range is outside the specification, and i
 | Sample after the over-range one | Largest error | Where | Source |
 |---|---|---|---|
 | First | 50.9 mV | fs, 1.62 V, 125 C | Gain bench in the crossing runs of the specification's ranges (`signoff sim signoff/crossings/crossings.toml gain`, 28 runs), OTA and CMFB extracted, other blocks schematic |
-| First | 47.5 mV | ss_hot | CI run of commit 120ad51 (gain bench, `overrange_next_mv`), same netlists |
+| First | 47.5 mV | ss_hot | CI run of commit 8ca1be2 (gain bench, `overrange_next_mv`), same netlists |
 | Second | under 0.01 mV | every corner and crossing | Both runs above |
 
 Discard the sample that follows an over-range sample. From the second sample on, the output is valid again.
@@ -95,11 +95,11 @@ Offset and gain are untrimmed. The stage has no trim input, and every offset and
 
 ## Plots
 
-Each plot was made by `make plots` on commit b9ef1ca from the run named in its caption, at tt. Every run simulated the OTA and the CMFB from their extracted layouts and the other blocks from their schematics. The plots are written by `scripts/plot_figures.py`.
+Each plot was made by `make plots` on commit e25b346 from the run named in its caption, at tt. Every run simulated the OTA and the CMFB from their extracted layouts and the other blocks from their schematics. The plots are written by `scripts/plot_figures.py`.
 
 ![Strobed output against input](plot-transfer.png)
 
-Strobed differential output against the differential input, one DC level per sample. The input range is shaded. The lower panel gives the difference from 4 x input, at most 0.046 mV inside the input range. The -0.175 V point follows the +0.25 V over-range sample. Run: `signoff sim signoff/plots/plots.toml plot_transfer --corner tt` (analog core with the phases from pulse sources).
+Strobed differential output against the differential input, one DC level per sample. The input range is shaded. The lower panel gives the difference from 4 x input, at most 0.038 mV inside the input range. The -0.175 V point follows the +0.25 V over-range sample. Run: `signoff sim signoff/plots/plots.toml plot_transfer --corner tt` (analog core with the phases from pulse sources).
 
 ![Settling after a full-scale step](plot-settle.png)
 
@@ -127,7 +127,7 @@ The OTA and the CMFB are drawn, and the clock generator is placed and routed by 
 
 | Block | Area (um2) | Basis |
 |---|---|---|
-| OTA | 4775.1 | Drawn. `ota.area_um2` of `signoff run signoff/ota.toml` in the CI run of commit 120ad51 |
+| OTA | 4775.1 | Drawn. `ota.area_um2` of `signoff run signoff/ota.toml` in the CI run of commit 8ca1be2 |
 | CMFB | 2103.7 | Drawn. `cmfb.area_um2` of `signoff run signoff/cmfb.toml` in the same run |
 | Capacitor array | about 10480 (estimate) | Not drawn. 6 x 6 cap_mim_m3_1 units of 15.66 x 15.66 um (12 in use, 24 dummies), capm edges 1.6 um apart as in the OTA, and 0.2 um of bottom plate around the array |
 | Clock generator | 1600 | Placed and routed. The 40 x 40 um core of the stock flow in the `clkgen_flow` bench (`signoff sim signoff/howcap.toml clkgen_flow` on commit c602c97), which holds 554.3 um2 of cells. The flow's 60 x 60 um die only makes room for its power ring |
@@ -139,44 +139,45 @@ The OTA and the CMFB are drawn, and the clock generator is placed and routed by 
 Every row that is not met stands on the project's pending list.
 
 <!-- results begin -->
-These figures come from `signoff run signoff/howcap.toml` in a CI run of `.ci/run` (signoff 1.6c) on commit 120ad51, whose verdict was SIGNOFF OPEN. Where gives the corner or the mismatch sample of the worst figure, Status is the verdict that signoff printed for the row, and Source names the netlists that the figure was simulated from. signoff prints "on the schematic" whenever any block of a run is a schematic, so rows whose OTA and CMFB were simulated from their extracted layouts say so too. This block is written by `scripts/readme_results.py`.
+These figures come from `signoff run signoff/howcap.toml` in a CI run of `.ci/run` (signoff 1.6c) on commit 8ca1be2, whose verdict was SIGNOFF PASS. Where gives the corner or the mismatch sample of the worst figure, Status is the verdict that signoff printed for the row, and Source names the netlists that the figure was simulated from. signoff prints "on the schematic" whenever any block of a run is a schematic, so rows whose OTA and CMFB were simulated from their extracted layouts say so too. This block is written by `scripts/readme_results.py`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Whole stage, worst sample error against 4 x input, typical | at most 1 | 0.0058 | % | tt | 0.0058 | 0.0058 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Whole stage, worst sample error against 4 x input, every corner | at most 1 | 0.0075 | % | ss_hot | 0.0058 | 0.0075 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Whole stage, worst sample error against 4 x input, typical | at most 1 | 0.0045 | % | tt | 0.0045 | 0.0045 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Whole stage, worst sample error against 4 x input, every corner | at most 1 | 0.0061 | % | ss_hot | 0.0045 | 0.0061 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
 | Samples from power-up to the first of a run of valid outputs | at most 20 | 5 | samples | tt | 5 | 5 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Gain error from +-0.125 V DC inputs, no trim | at most 0.5 | 0.0006 | % | ss_hot | 9e-05 | 0.0006 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Gain error, stretch | at most 0.2 | 0.0006 | % | ss_hot | 9e-05 | 0.0006 | met on the schematic (stretch) | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Input-referred offset at 3 sigma over 20 mismatch seeds, no trim | at least -1, at most 1 | 0.091705 | mV | tt, 3sigma of 20 samples | -0.055407 | 0.091705 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Error 400 ns after phase 2 rises, 1.2 V differential step, extracted core | at most 0.1 | 0.0086583 | % | ss_hot | 0.0040083 | 0.0086583 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Output-referred rejection of 20 mV 100 kHz avdd ripple, worst of 20 seeds | at least 60 | 67.67 | dB | tt sample 7 | 67.67 | 77.11 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Supply rejection at the worst seed, stretch | at least 70 | 67.67 | dB | tt sample 7 | 67.67 | 77.11 | missed on the schematic (stretch) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Input-referred noise incl. kT/C at 125 C (estimate from .noise) | at most 150 | 83.59 | uV | ff_hot temp=125 | 80.84 | 83.59 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin, phase-2 feedback network | at least 60 | 106.44 | deg | ff_hot | 106.44 | 113.56 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, CMFB capacitors in phase-2 connection | at least 55 | 75.648 | deg | ss_cold | 75.648 | 85.618 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Gain error from +-0.125 V DC inputs, no trim | at most 0.5 | 0.00055 | % | ss_hot | 0.0001 | 0.00055 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Gain error, stretch | at most 0.2 | 0.00055 | % | ss_hot | 0.0001 | 0.00055 | met on the schematic (stretch) | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Input-referred offset at 3 sigma over 20 mismatch seeds, no trim | at least -1, at most 1 | 0.073035 | mV | tt, 3sigma of 20 samples | -0.070378 | 0.073035 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Error 400 ns after phase 2 rises, 1.2 V differential step, extracted core | at most 0.1 | 0.0086833 | % | ss_hot | 0.0040083 | 0.0086833 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Output-referred rejection of 20 mV 100 kHz avdd ripple, worst of 20 seeds | at least 60 | 72.74 | dB | tt sample 7 | 72.74 | 93.28 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Supply rejection at the worst seed, stretch | at least 70 | 72.74 | dB | tt sample 7 | 72.74 | 93.28 | met on the schematic (stretch) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Input-referred noise incl. kT/C at 125 C (estimate from .noise) | at most 150 | 83.6 | uV | ff_hot temp=125 | 80.86 | 83.6 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-2 feedback network | at least 60 | 106.43 | deg | ff_hot | 106.43 | 113.55 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, CMFB capacitors in phase-2 connection | at least 55 | 75.647 | deg | ss_cold | 75.647 | 85.617 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
 | Analog supply current in operation, typical | at most 1 | 0.44718 | mA | tt | 0.44718 | 0.44718 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Model against transistors, differential output, 32-step ramp | at most 2 |  | mV |  |  |  | not measured | Model |
-| Model alone, 4096-sample 1 kHz sine, SNDR (recorded) | no limit |  | dB |  |  |  | not measured (stretch) | Model |
-| Self-checking bench of the clock generator against its reference model | at most 0 |  | errors |  |  |  | not measured | Logic simulation |
-| Icarus reset test, outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured | Logic simulation |
-| Clock generator routed by the stock flow, violations | at most 0 |  | violations |  |  |  | not measured | Stock flow |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | Stock flow |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | Stock flow |
-| Differential loop phase margin, phase-1 feedback network, with the ADC capacitor | at least 55 | 85.29 | deg | ss_cold | 85.29 | 86.491 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin, phase-1 feedback network, ADC capacitor released | at least 55 | 82.182 | deg | ff_hot | 82.182 | 84.164 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, phase-1 connection, with the ADC capacitor | at least 50 | 88.657 | deg | tt | 88.657 | 89.07 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, phase-1 connection, ADC capacitor released | at least 50 | 86.638 | deg | tt | 86.638 | 87.322 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 55 | 68.833 | deg | ss_cold | 68.833 | 105.32 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 50 | 74.175 | deg | ss_cold | 74.175 | 81.379 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin in cycle 15, R and Q held by phi2h alone | at least 55 | 65.588 | deg | ss_cold | 65.588 | 87.482 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin in cycle 15, R and Q held by phi2h alone | at least 50 | 87.906 | deg | ff_hot | 87.906 | 89.049 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Largest move of the differential output at the end of each clock cycle from the strobe to the next rise of phi2, +-0.15 V DC inputs | at most 30 | 2.0639 | mV | ss_cold | 0.6443 | 2.0639 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Held output as above over 20 mismatch seeds, +-0.125 V and zero DC inputs | at most 30 | 3.9074 | mV | tt sample 6 | 0.5297 | 3.9074 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Model against transistors, differential output, 32-step ramp | at most 2 | 0.0193 | mV | tt | 0.0193 | 0.0193 | met on the schematic | Model, fitted from and compared with the analog core (OTA and CMFB extracted) |
+| Model alone, 4096-sample 1 kHz sine, SNDR (recorded) | no limit | 63.63 | dB | tt | 63.63 | 63.63 | measured on the schematic (stretch) | Model, fitted from and compared with the analog core (OTA and CMFB extracted) |
+| Self-checking bench of the clock generator against its reference model | at most 0 | 0 | errors | tt | 0 | 0 | met | Logic simulation |
+| Icarus reset test, outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met | Logic simulation |
+| Clock generator routed by the stock flow, violations | at most 0 | 0 | violations | tt | 0 | 0 | met | Stock flow |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 15.877 | ns | tt | 15.877 | 15.877 | met | Stock flow |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1217 | ns | tt | 0.1217 | 0.1217 | met | Stock flow |
+| Differential loop phase margin, phase-1 feedback network, with the ADC capacitor | at least 55 | 85.289 | deg | ss_cold | 85.289 | 86.489 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-1 feedback network, ADC capacitor released | at least 55 | 82.177 | deg | ff_hot | 82.177 | 84.161 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase-1 connection, with the ADC capacitor | at least 50 | 88.656 | deg | tt | 88.656 | 89.069 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase-1 connection, ADC capacitor released | at least 50 | 86.636 | deg | tt | 86.636 | 87.319 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 55 | 68.777 | deg | ss_cold | 68.777 | 105.29 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 50 | 74.171 | deg | ss_cold | 74.171 | 81.375 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin in cycle 15, R and Q held by phi2h alone | at least 55 | 65.532 | deg | ss_cold | 65.532 | 87.431 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin in cycle 15, R and Q held by phi2h alone | at least 50 | 87.903 | deg | ff_hot | 87.903 | 89.046 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Largest move of the differential output at the end of each clock cycle from the strobe to the next rise of phi2, +-0.15 V DC inputs | at most 30 | 2.0613 | mV | ss_cold | 0.4135 | 2.0613 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Held output as above over 20 mismatch seeds, +-0.125 V and zero DC inputs | at most 30 | 3.6114 | mV | tt sample 1 | 0.5265 | 3.6114 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
 | Samples from the release of rst_n to the first output within 0.1% of 1.2 V of its final value and 30 mV of the input common mode, full-scale input | at most 2 | 1 | samples | tt | 1 | 1 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
 | Samples from the release of rst_n to a valid output as above over 20 mismatch seeds, +0.125 V input, analog core | at most 2 | 2 | samples | tt sample 7 | 1 | 2 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Gain error from +-0.125 V DC inputs at 3 sigma over 20 mismatch seeds, no trim | at least -0.5, at most 0.5 | 0.065102 | % | tt, 3sigma of 20 samples | -0.063557 | 0.065102 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Gain error from +-0.125 V DC inputs at 3 sigma over 20 mismatch seeds, no trim | at least -0.5, at most 0.5 | 0.065107 | % | tt, 3sigma of 20 samples | -0.063569 | 0.065107 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
 | OTA differential DC gain at the output common mode | at least 80 | 99.33 | dB | ss_hot | 99.33 | 104.88 | met on the schematic | Extracted layout (ota) and schematic (bias) |
+| Closed-loop time constant in phase 2, from the 10% and 1% error crossings of a 1.2 V differential output step, analog core with 2 pF ADC loads | at most 35 | 31.517 | ns | ss_hot | 23.369 | 31.517 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
 | Worst on-resistance of the input and Q switches over 0.6 to 1.2 V | at most 3 | 1.2935 | kOhm | ss_cold | 0.23435 | 1.2935 | met on the schematic | Schematic (switches, caparray) and sky130_fd_sc_hd cells |
 | ADC strobe falls at least 20 ns before phase 2 ends, so the ADC samples before the CMFB releases the outputs | at least 20 | 31.1 | ns | ss_cold | 31.1 | 31.19 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
 <!-- results end -->

@@ -20,4 +20,4 @@ Each attempt ran the sine bench at tt on a copy of the deck beside an unchanged 
 
 ## Result
 
-None of the three gives a deck that keeps its figures and meets the budget, so the row stays on the pending list with its best figure, 647 s for the sine bench (attempt 1), which saves too little to be worth the change. The CI run of commit 8ca1be2 took 22.5 minutes on 8 cores, inside its 30-minute aim, because the benches run in parallel, but it used 158 CPU-minutes against the 150 that the run-time budget allows.
+None of the three gives a deck that keeps its figures and meets the budget, so the row stays on the pending list with its best figure, 647 s for the sine bench (attempt 1), which saves too little to be worth the change. The CI run of commit 8ca1be2 took 22.5 minutes on 8 cores, inside its 30-minute aim, because the benches run in parallel, but it used 158 CPU-minutes against the 150 that the run-time budget allows. A second run, on commit 46b6fe8, took 19.9 minutes and 138 CPU-minutes.

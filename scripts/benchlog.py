@@ -1,4 +1,5 @@
 """Read the sample records that the stage benches echo into their log."""
+import bisect
 import math
 import os
 import sys
@@ -86,3 +87,14 @@ def read_table(path, columns):
 def fail(message):
     print(f"error: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def interpolate(times, values, t, what="record"):
+    """Linear interpolation of VALUES at T; WHAT names the record in the error."""
+    if t < times[0] or t > times[-1]:
+        raise BenchDataError(f"{what} does not cover t = {t:.4e} s")
+    index = bisect.bisect_left(times, t)
+    if times[index] == t:
+        return values[index]
+    t0, t1 = times[index - 1], times[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (t - t0) / (t1 - t0)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Datasheet plots from the runs of the plot benches."""
 import argparse
-import bisect
 import math
 import os
 import sys
@@ -31,15 +30,6 @@ def transfer_data(folder):
     return points, 1000 * worst
 
 
-def interpolate(times, values, t):
-    if t < times[0] or t > times[-1]:
-        raise benchlog.BenchDataError(f"the record does not cover t = {t:.4e} s")
-    index = bisect.bisect_left(times, t)
-    if times[index] == t:
-        return values[index]
-    t0, t1 = times[index - 1], times[index]
-    return values[index - 1] + (values[index] - values[index - 1]) * (t - t0) / (t1 - t0)
-
 
 def settle_data(folder):
     """Return times after phase 2 rises, the output, its error in % of full scale, and the settling time."""
@@ -52,8 +42,8 @@ def settle_data(folder):
     values = [row[1] for row in rows]
     if any(later < earlier for earlier, later in zip(times, times[1:])):
         raise benchlog.BenchDataError("output record times do not increase")
-    final = interpolate(times, values, strobe)
-    before = interpolate(times, values, rise)
+    final = benchlog.interpolate(times, values, strobe, "the record")
+    before = benchlog.interpolate(times, values, rise, "the record")
     window = [(t, v) for t, v in zip(times, values) if rise - 50e-9 <= t <= strobe]
     if len(window) < 10:
         raise benchlog.BenchDataError("too few output points in phase 2")
@@ -64,9 +54,9 @@ def settle_data(folder):
     for delay, error in zip(delays, errors):
         if error > SETTLE_BOUND_PCT:
             settled = max(settled, delay)
+    at_400ns = benchlog.interpolate(times, values, rise + SETTLE_TIME, "the record")
     return delays, outputs, errors, {"step_v": final - before, "settled_ns": 1e9 * settled,
-                                     "error_400ns_pct": 100 * abs(interpolate(times, values, rise + SETTLE_TIME)
-                                                                  - final) / FULL_SCALE}
+                                     "error_400ns_pct": 100 * abs(at_400ns - final) / FULL_SCALE}
 
 
 def loop_data(folder):

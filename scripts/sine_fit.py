@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Sine error of the stage against four times its delayed input."""
-import bisect
 import os
 import sys
 
@@ -14,18 +13,10 @@ MAX_DELAY = 100e-9
 DELAY_STEP = 0.1e-9
 
 
-def interpolate(times, values, t):
-    if t < times[0] or t > times[-1]:
-        raise benchlog.BenchDataError(f"input record does not cover t = {t:.4e} s")
-    index = bisect.bisect_left(times, t)
-    if times[index] == t:
-        return values[index]
-    t0, t1 = times[index - 1], times[index]
-    return values[index - 1] + (values[index] - values[index - 1]) * (t - t0) / (t1 - t0)
-
 
 def worst_error(samples, times, values, delay):
-    return max(abs(vout - GAIN * interpolate(times, values, t - delay)) for t, vout in samples)
+    return max(abs(vout - GAIN * benchlog.interpolate(times, values, t - delay, "input record"))
+               for t, vout in samples)
 
 
 def fit(samples, input_rows):

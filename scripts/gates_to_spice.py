@@ -6,7 +6,9 @@ import os
 import re
 import sys
 
-SUBCKT_PORTS = ("clk", "rst_n", "dvdd", "dvss", "phi1", "phi1a", "phi2", "phi2a", "phi2h", "sample")
+SUBCKT_PORTS = ("clk", "rst_n", "gain1", "gain0", "dvdd", "dvss", "phi1", "phi1a", "phi2", "phi2a", "phi2h", "sample",
+                "mode2", "mode8")
+BUS_PINS = {"gain1": ("gain", 1), "gain0": ("gain", 0)}
 SUPPLY_PINS = {"VPWR": "dvdd", "VPB": "dvdd", "VGND": "dvss", "VNB": "dvss"}
 CONSTANT_NETS = {"0": "dvss", "1": "dvdd"}
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -111,19 +113,28 @@ def name_nets(module_name, module):
 
     # Name the ports after the symbol
     ports = module["ports"]
-    expected = [port for port in SUBCKT_PORTS if port not in SUPPLY_PINS.values()]
-    if sorted(ports) != sorted(expected):
+    pins = [port for port in SUBCKT_PORTS if port not in SUPPLY_PINS.values()]
+    expected = sorted({BUS_PINS[pin][0] if pin in BUS_PINS else pin for pin in pins})
+    if sorted(ports) != expected:
         raise NetlistError(f"module {module_name} has ports {' '.join(sorted(ports))}, "
-                           f"not {' '.join(sorted(expected))}")
-    for port in expected:
+                           f"not {' '.join(expected)}")
+    widths = {}
+    for pin in pins:
+        port, index = BUS_PINS.get(pin, (pin, 0))
+        widths[port] = max(widths.get(port, 0), index + 1)
+    for pin in pins:
+        port, index = BUS_PINS.get(pin, (pin, 0))
         bits = ports[port].get("bits") if isinstance(ports[port], dict) else None
-        if not isinstance(bits, list) or len(bits) != 1:
-            raise NetlistError(f"port {port} must be one bit wide")
-        if not isinstance(bits[0], int):
-            raise NetlistError(f"port {port} is tied to the constant {bits[0]!r}, so it needs a driving cell")
-        if bits[0] in names.by_bit:
-            raise NetlistError(f"ports {names.by_bit[bits[0]]} and {port} are the same net")
-        names.add(bits[0], port)
+        if not isinstance(bits, list) or len(bits) != widths[port]:
+            raise NetlistError(f"port {port} must be {widths[port]} bit{'s' if widths[port] > 1 else ''} wide")
+        if ports[port].get("upto") or ports[port].get("offset", 0) != 0:
+            raise NetlistError(f"port {port} must be numbered from bit 0 upwards ([{widths[port] - 1}:0])")
+        bit = bits[index]
+        if not isinstance(bit, int):
+            raise NetlistError(f"port {pin} is tied to the constant {bit!r}, so it needs a driving cell")
+        if bit in names.by_bit:
+            raise NetlistError(f"ports {names.by_bit[bit]} and {pin} are the same net")
+        names.add(bit, pin)
 
     # Name internal nets after public wires
     public = sorted((wire, entry) for wire, entry in module["netnames"].items()

@@ -64,7 +64,7 @@ class GatesToSpiceTest(unittest.TestCase):
         result = run(NETLIST)
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(result.stdout, read(EXPECTED))
-        self.assertIn("11 kit cells", result.stderr)
+        self.assertIn("13 kit cells", result.stderr)
 
     def test_swapped_connections_show(self):
         """swapping the inverter's A and Y moves its nets and fails the comparison"""
@@ -113,6 +113,30 @@ class GatesToSpiceTest(unittest.TestCase):
         design = copy.deepcopy(self.design)
         design["modules"]["clkgen"]["ports"]["phi3"] = {"direction": "output", "bits": [20]}
         self.assert_fails(self.run_design(design), "phi3")
+
+    def test_gain_bits_by_index(self):
+        """gain1 is bit 1 of the gain port and gain0 bit 0, so swapped bits swap the pins"""
+        ports = self.design["modules"]["clkgen"]["ports"]
+        ports["gain"]["bits"] = list(reversed(ports["gain"]["bits"]))
+        result = self.run_design(self.design)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("x12 gain1 dvss dvss dvdd dvdd mode2 sky130_fd_sc_hd__buf_4\n", result.stdout)
+        self.assertIn("x13 gain0 dvss dvss dvdd dvdd mode8 sky130_fd_sc_hd__buf_4\n", result.stdout)
+
+    def test_narrow_gain_port(self):
+        """a gain port of one bit fails"""
+        self.design["modules"]["clkgen"]["ports"]["gain"]["bits"] = [15]
+        self.assert_fails(self.run_design(self.design), "port gain", "2 bits")
+
+    def test_ascending_gain_port(self):
+        """a gain port declared [0:1] fails, because its bit order would be ambiguous"""
+        self.design["modules"]["clkgen"]["ports"]["gain"]["upto"] = 1
+        self.assert_fails(self.run_design(self.design), "port gain", "[1:0]")
+
+    def test_missing_mode_port(self):
+        """a module without mode8 fails"""
+        del self.design["modules"]["clkgen"]["ports"]["mode8"]
+        self.assert_fails(self.run_design(self.design), "mode8")
 
     def test_port_tied_to_constant(self):
         """an output port driven straight from a constant fails"""

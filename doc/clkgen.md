@@ -102,7 +102,7 @@ After the flow, `flow/clkgen/timing.tcl` loads one corner at a time in OpenROAD 
 
 ## Results
 
-The figures below come from `signoff sim signoff/howcap.toml clkgen` and `signoff sim signoff/howcap.toml clkgen_flow` on commit COMMIT, with the flow on 2 cores of an 8-core machine shared with other runs. The logic figures come from simulation of the RTL and of the gate netlist, and the slack from the routed layout with its extracted parasitics.
+The figures below come from `signoff sim signoff/howcap.toml clkgen` and `signoff sim signoff/howcap.toml clkgen_flow` on commit 6bd2060, with the flow on 2 cores of an 8-core machine shared with other runs. The logic figures come from simulation of the RTL and of the gate netlist, and the slack from the routed layout with its extracted parasitics.
 
 | Figure | Limit | Value | Where |
 |---|---|---|---|
@@ -117,7 +117,7 @@ The other corner gave a setup slack of 17.3823 ns (fast) and a hold slack of 0.8
 
 ## Planted faults
 
-Two patches plant a slip in the logic, and each `[[fault]]` entry expects the row `clkgen_bench` to fail. Each was checked on a copy of commit COMMIT with the patch applied by `patch -p1` and the gate netlist rebuilt (`make -B build/clkgen/clkgen.spice`), and on the clean copy `signoff sim signoff/howcap.toml clkgen` printed `bench_failures = 0`.
+Two patches plant a slip in the logic, and each `[[fault]]` entry expects the row `clkgen_bench` to fail. Each was checked on a copy of commit 6bd2060 with the patch applied by `patch -p1` and the gate netlist rebuilt (`make -B build/clkgen/clkgen.spice`), and on the clean copy `signoff sim signoff/howcap.toml clkgen` printed `bench_failures = 0`.
 
 | Patch | Slip | `bench_failures` on the copy |
 |---|---|---|

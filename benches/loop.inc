@@ -14,7 +14,8 @@ rsource_n incm inn 5k
 * Phases
 * With select at 0 the phase inputs sit at the DC levels of the analysed connection. With select at 1
 * they come from pulse sources with 1 ns edges into the switch block's own drivers: reset until 500 ns
-* (phi1, phi1a, phi2 and phi2a high, phi2h low), then one sample per microsecond from phase 1.
+* (phi1, phi1a and phi2a high, phi2h low, phi2 running at the sample rate), then one sample per
+* microsecond from phase 1.
 vselect select 0 0
 vphi1_dc phi1_dc 0 0
 vphi1a_dc phi1a_dc 0 0
@@ -24,22 +25,26 @@ vphi2h_dc phi2h_dc 0 {dvdd}
 vreset_pulse reset_pulse 0 pwl(0 {dvdd} 500n {dvdd} 501n 0)
 vphi1_pulse phi1_pulse 0 pulse(0 {dvdd} 500n 1n 1n 436.5n 1000n)
 vphi1a_pulse phi1a_pulse 0 pulse(0 {dvdd} 500n 1n 1n 374n 1000n)
-vphi2_pulse phi2_pulse 0 pulse(0 {dvdd} 1000n 1n 1n 436.5n 1000n)
+vphi2_pulse phi2_pulse 0 pulse(0 {dvdd} 0 1n 1n 436.5n 1000n)
 vphi2a_pulse phi2a_pulse 0 pulse(0 {dvdd} 1000n 1n 1n 374n 1000n)
 vphi2h_pulse phi2h_pulse 0 pulse(0 {dvdd} 1000n 1n 1n 499n 1000n)
 bphi1 phi1 0 v=v(select) * max(v(phi1_pulse), v(reset_pulse)) + (1 - v(select)) * v(phi1_dc)
 bphi1a phi1a 0 v=v(select) * max(v(phi1a_pulse), v(reset_pulse)) + (1 - v(select)) * v(phi1a_dc)
-bphi2 phi2 0 v=v(select) * max(v(phi2_pulse), v(reset_pulse)) + (1 - v(select)) * v(phi2_dc)
+bphi2 phi2 0 v=v(select) * v(phi2_pulse) + (1 - v(select)) * v(phi2_dc)
 bphi2a phi2a 0 v=v(select) * max(v(phi2a_pulse), v(reset_pulse)) + (1 - v(select)) * v(phi2a_dc)
 bphi2h phi2h 0 v=v(select) * v(phi2h_pulse) + (1 - v(select)) * v(phi2h_dc)
+
+* Mode bits from the bench's gain (2, 4 or 8)
+vmode2 mode2 0 {dvdd * (gain == 2)}
+vmode8 mode8 0 {dvdd * (gain == 8)}
 
 * Stage blocks
 xbias avdd avss ibias vbn vbnc vbp vbpc vicm vcmb bias
 xota avdd avss xp xn drive_p drive_n vcmfb vbn vbnc vbp vbpc ota
 xcmfb avdd avss outp outn inp inn vcmfb vcmb p1 p1b p2 p2b cmfb
 xswitches dvdd dvss avdd avss inp inn rp rn qp qn pp pn xp xn outp outn vicm
-+ phi1 phi1a phi2 phi2a phi2h p1 p1b p2 p2b switches
-xcaps rp rn qp qn pp pn xp xn outp outn caparray
++ phi1 phi1a phi2 phi2a phi2h p1 p1b p2 p2b r8p r8n t8p t8n q2p q2n t2p t2n mode2 mode8 switches
+xcaps rp rn qp qn pp pn xp xn outp outn r8p r8n t8p t8n q2p q2n t2p t2n caparray
 cadc_p outp 0 {cadc}
 cadc_n outn 0 {cadc}
 
@@ -50,10 +55,18 @@ cwire_rp rp 0 46f
 cwire_rn rn 0 46f
 cwire_qp qp 0 19f
 cwire_qn qn 0 19f
-cwire_pp pp 0 177f
-cwire_pn pn 0 177f
+cwire_pp pp 0 132f
+cwire_pn pn 0 132f
 cwire_outp outp 0 59f
 cwire_outn outn 0 59f
+cwire_r8p r8p 0 46f
+cwire_r8n r8n 0 46f
+cwire_t8p t8p 0 10f
+cwire_t8n t8n 0 10f
+cwire_q2p q2p 0 19f
+cwire_q2n q2n 0 19f
+cwire_t2p t2p 0 10f
+cwire_t2n t2n 0 10f
 
 * Loop break at the OTA outputs, voltage and current injection
 * The n side is driven with the sign of loopsign: -1 for the differential loop, +1 for the common mode.
@@ -88,6 +101,16 @@ vcmshift cmshift 0 0
 ecm cmdrive vcmb vol='0.5 * (v(drive_p) + v(drive_n)) - v(incm) + v(cmshift)'
 lcm cmdrive cmchoke 1Meg
 scm cmchoke vcmfb 0 select dc_path
+
+* Start of the transient
+* Reset shorts the outputs and lets the CMFB take a third of its error each sample, so the transient
+* would need ten samples to forget the operating point it starts from. Until 400 ns, before the
+* first phase 1, vcmfb is pulled through 10 kOhm to the level that puts the output common mode on
+* the input's, and the CMFB's capacitors start charged as in operation.
+vinit_pulse init_pulse 0 pwl(0 1 400n 1 401n 0)
+binit_select init_select 0 v = 1 - v(select) * v(init_pulse)
+rinit cmdrive init_path 10k
+sinit init_path vcmfb 0 init_select dc_path
 
 .control
 set num_threads=1

@@ -1,4 +1,5 @@
 * Howcap common-mode loop bench
 .param loopsign=1
+.param gain=4
 .include benches/loop.inc
 .end

@@ -16,6 +16,8 @@ bxlevel xlevel 0 v=0.5+0.6*v(sweep)
 vrest rest 0 0.9
 
 * Phase 2 copy: input and Q gates, P to vicm
+* Both mode bits are high in the two DC copies, so that C1b's and C2b's switches are measured beside
+* R's and Q's. The mode gates are probed in the phase-1 copy, where X sweeps 0.5 to 1.1 V.
 vp2_phi1 p2_phi1 0 0
 vp2_phi1a p2_phi1a 0 0
 vp2_phi2 p2_phi2 0 {dvdd}
@@ -27,8 +29,13 @@ vp2_qp p2_qp signal {delta}
 vp2_qn p2_qn signal {delta}
 vp2_pp p2_pp common {delta}
 vp2_pn p2_pn common {delta}
+vp2_r8p p2_r8p signal {delta}
+vp2_r8n p2_r8n signal {delta}
+vp2_q2p p2_q2p signal {delta}
+vp2_q2n p2_q2n signal {delta}
 xphase2 dvdd dvss avdd avss signal signal p2_rp p2_rn p2_qp p2_qn p2_pp p2_pn common common signal signal common
-+ p2_phi1 p2_phi1a p2_phi2 p2_phi2a p2_phi2h p2_p1 p2_p1b p2_p2 p2_p2b switches
++ p2_phi1 p2_phi1a p2_phi2 p2_phi2a p2_phi2h p2_p1 p2_p1b p2_p2 p2_p2b
++ p2_r8p p2_r8n common common p2_q2p p2_q2n common common dvdd dvdd switches
 
 * Phase 1 copy: R and Q to vicm, P to X
 vp1_phi1 p1_phi1 0 {dvdd}
@@ -42,8 +49,17 @@ vp1_qp p1_qp common {delta}
 vp1_qn p1_qn common {delta}
 vp1_pp p1_pp xlevel {delta}
 vp1_pn p1_pn xlevel {delta}
+vp1_r8p p1_r8p common {delta}
+vp1_r8n p1_r8n common {delta}
+vp1_t8p p1_t8p xlevel {delta}
+vp1_t8n p1_t8n xlevel {delta}
+vp1_q2p p1_q2p common {delta}
+vp1_q2n p1_q2n common {delta}
+vp1_t2p p1_t2p xlevel {delta}
+vp1_t2n p1_t2n xlevel {delta}
 xphase1 dvdd dvss avdd avss rest rest p1_rp p1_rn p1_qp p1_qn p1_pp p1_pn xlevel xlevel rest rest common
-+ p1_phi1 p1_phi1a p1_phi2 p1_phi2a p1_phi2h p1_p1 p1_p1b p1_p2 p1_p2b switches
++ p1_phi1 p1_phi1a p1_phi2 p1_phi2a p1_phi2h p1_p1 p1_p1b p1_p2 p1_p2b
++ p1_r8p p1_r8n p1_t8p p1_t8n p1_q2p p1_q2n p1_t2p p1_t2n dvdd dvdd switches
 
 * Clocked copy with the array: phases from kit buffers with 1 ns input edges
 * Reset until 100 ns, phase 1 to 475 ns, phase 2 from 537.5 ns, and phi2h hands over to phi1 at 1100 ns.
@@ -65,9 +81,11 @@ xbuffer_phi2a source_phi2a dvss dvss dvdd dvdd clocked_phi2a sky130_fd_sc_hd__bu
 xbuffer_phi2h source_phi2h dvss dvss dvdd dvdd clocked_phi2h sky130_fd_sc_hd__buf_1
 xclocked dvdd dvss avdd avss clocked_in clocked_in clocked_rp clocked_rn clocked_qp clocked_qn clocked_pp clocked_pn
 + clocked_xp clocked_xn clocked_in clocked_in clocked_vicm
-+ clocked_phi1 clocked_phi1a clocked_phi2 clocked_phi2a clocked_phi2h clocked_p1 clocked_p1b clocked_p2 clocked_p2b switches
++ clocked_phi1 clocked_phi1a clocked_phi2 clocked_phi2a clocked_phi2h clocked_p1 clocked_p1b clocked_p2 clocked_p2b
++ clocked_r8p clocked_r8n clocked_t8p clocked_t8n clocked_q2p clocked_q2n clocked_t2p clocked_t2n dvss dvss switches
 xarray clocked_rp clocked_rn clocked_qp clocked_qn clocked_pp clocked_pn clocked_xp clocked_xn
-+ clocked_outp clocked_outn caparray
++ clocked_outp clocked_outn clocked_r8p clocked_r8n clocked_t8p clocked_t8n clocked_q2p clocked_q2n
++ clocked_t2p clocked_t2n caparray
 
 * CMFB switch gates on the handed-over phases
 xload_p1_a 0 clocked_p1 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -89,6 +107,8 @@ set num_threads=1
 * Sweep with the probe offset of each sign
 save vp2_rp#branch vp2_rn#branch vp2_qp#branch vp2_qn#branch vp2_pp#branch vp2_pn#branch
 + vp1_rp#branch vp1_rn#branch vp1_qp#branch vp1_qn#branch vp1_pp#branch vp1_pn#branch
++ vp2_r8p#branch vp2_r8n#branch vp2_q2p#branch vp2_q2n#branch vp1_r8p#branch vp1_r8n#branch
++ vp1_t8p#branch vp1_t8n#branch vp1_q2p#branch vp1_q2n#branch vp1_t2p#branch vp1_t2n#branch
 dc vsweep 0 1 0.01
 alterparam delta=-1m
 reset
@@ -110,6 +130,18 @@ let ron_qvp = 2e-3 / (dc2.vp1_qp#branch - dc1.vp1_qp#branch) / 1e3
 let ron_qvn = 2e-3 / (dc2.vp1_qn#branch - dc1.vp1_qn#branch) / 1e3
 let ron_pxp = 2e-3 / (dc2.vp1_pp#branch - dc1.vp1_pp#branch) / 1e3
 let ron_pxn = 2e-3 / (dc2.vp1_pn#branch - dc1.vp1_pn#branch) / 1e3
+let ron_r8p = 2e-3 / (dc2.vp2_r8p#branch - dc1.vp2_r8p#branch) / 1e3
+let ron_r8n = 2e-3 / (dc2.vp2_r8n#branch - dc1.vp2_r8n#branch) / 1e3
+let ron_q2p = 2e-3 / (dc2.vp2_q2p#branch - dc1.vp2_q2p#branch) / 1e3
+let ron_q2n = 2e-3 / (dc2.vp2_q2n#branch - dc1.vp2_q2n#branch) / 1e3
+let ron_r8vp = 2e-3 / (dc2.vp1_r8p#branch - dc1.vp1_r8p#branch) / 1e3
+let ron_r8vn = 2e-3 / (dc2.vp1_r8n#branch - dc1.vp1_r8n#branch) / 1e3
+let ron_q2vp = 2e-3 / (dc2.vp1_q2p#branch - dc1.vp1_q2p#branch) / 1e3
+let ron_q2vn = 2e-3 / (dc2.vp1_q2n#branch - dc1.vp1_q2n#branch) / 1e3
+let ron_t8p = 2e-3 / (dc2.vp1_t8p#branch - dc1.vp1_t8p#branch) / 1e3
+let ron_t8n = 2e-3 / (dc2.vp1_t8n#branch - dc1.vp1_t8n#branch) / 1e3
+let ron_t2p = 2e-3 / (dc2.vp1_t2p#branch - dc1.vp1_t2p#branch) / 1e3
+let ron_t2n = 2e-3 / (dc2.vp1_t2n#branch - dc1.vp1_t2n#branch) / 1e3
 
 * Take the worst of each kind
 let rp_worst = vecmax(ron_rp)
@@ -129,10 +161,38 @@ let pxp_vicm = ron_pxp[0,50]
 let pxn_vicm = ron_pxn[0,50]
 let pxp_phase1 = vecmax(pxp_vicm)
 let pxn_phase1 = vecmax(pxn_vicm)
+* The mode gates see X from vicm (0.5 V) up to its phase-2 level, at most 0.9 V.
+let t8p_x = ron_t8p[0,66]
+let t8n_x = ron_t8n[0,66]
+let t2p_x = ron_t2p[0,66]
+let t2n_x = ron_t2n[0,66]
+let t8_worst_p = vecmax(t8p_x)
+let t8_worst_n = vecmax(t8n_x)
+let t2_worst_p = vecmax(t2p_x)
+let t2_worst_n = vecmax(t2n_x)
+let r8_worst_p = vecmax(ron_r8p)
+let r8_worst_n = vecmax(ron_r8n)
+let q2_worst_p = vecmax(ron_q2p)
+let q2_worst_n = vecmax(ron_q2n)
+compose mode8_set values $&t8_worst_p $&t8_worst_n
+compose mode2_set values $&t2_worst_p $&t2_worst_n
+compose added_tg_set values $&r8_worst_p $&r8_worst_n $&q2_worst_p $&q2_worst_n
+let r8v_worst_p = vecmax(ron_r8vp)
+let r8v_worst_n = vecmax(ron_r8vn)
+let q2v_worst_p = vecmax(ron_q2vp)
+let q2v_worst_n = vecmax(ron_q2vn)
+compose added_vicm_set values $&r8v_worst_p $&r8v_worst_n $&q2v_worst_p $&q2v_worst_n
+let mode8_worst = vecmax(mode8_set)
+let mode2_worst = vecmax(mode2_set)
+let added_tg_worst = vecmax(added_tg_set)
+let added_vicm_worst = vecmax(added_vicm_set)
+* C1b's 2 pF and C2b's 0.5 pF behind their mode gates
+let mode8_rc_ns = mode8_worst * 2
+let mode2_rc_ns = mode2_worst * 0.5
 compose input_set values $&rp_worst $&rn_worst
 compose q_set values $&qp_worst $&qn_worst
-compose tg_set values $&rp_worst $&rn_worst $&qp_worst $&qn_worst
-compose vicm_set values $&rvp_worst $&rvn_worst $&qvp_worst $&qvn_worst
+compose tg_set values $&rp_worst $&rn_worst $&qp_worst $&qn_worst $&added_tg_worst
+compose vicm_set values $&rvp_worst $&rvn_worst $&qvp_worst $&qvn_worst $&added_vicm_worst
 compose pvicm_set values $&pvp_worst $&pvn_worst
 compose px_set values $&pxp_worst $&pxn_worst
 compose px_phase1_set values $&pxp_phase1 $&pxn_phase1
@@ -148,7 +208,11 @@ let px_phase1_worst = vecmax(px_phase1_set)
 let least_a = vecmin(ron_rp) * vecmin(ron_rn) * vecmin(ron_qp) * vecmin(ron_qn)
 let least_b = vecmin(ron_pvp) * vecmin(ron_pvn) * vecmin(ron_rvp) * vecmin(ron_rvn)
 let least_c = vecmin(ron_qvp) * vecmin(ron_qvn) * vecmin(ron_pxp) * vecmin(ron_pxn)
+let least_d = vecmin(ron_r8p) * vecmin(ron_r8n) * vecmin(ron_q2p) * vecmin(ron_q2n)
+let least_e = vecmin(ron_r8vp) * vecmin(ron_r8vn) * vecmin(ron_q2vp) * vecmin(ron_q2vn)
+let least_f = vecmin(ron_t8p) * vecmin(ron_t8n) * vecmin(ron_t2p) * vecmin(ron_t2n)
 let valid = least_a gt 0 and least_b gt 0 and least_c gt 0 and tg_worst lt 1e6
+let valid = valid and least_d gt 0 and least_e gt 0 and least_f gt 0
 if valid
   echo "ron_max_kohm = $&tg_worst"
   echo "ron_input_kohm = $&input_worst"
@@ -157,14 +221,19 @@ if valid
   echo "ron_p_vicm_kohm = $&pvicm_worst"
   echo "ron_p_x_kohm = $&px_worst"
   echo "ron_p_x_phase1_kohm = $&px_phase1_worst"
+  echo "ron_mode8_kohm = $&mode8_worst"
+  echo "ron_mode2_kohm = $&mode2_worst"
+  echo "mode8_rc_ns = $&mode8_rc_ns"
+  echo "mode2_rc_ns = $&mode2_rc_ns"
 else
   echo "on-resistance sweep gave a non-positive conductance: no figures"
 end
 
 * Run one sample of the phases
 save clocked_phi1 clocked_phi2 clocked_phi1a clocked_phi2a clocked_phi2h clocked_p1 clocked_p1b clocked_p2 clocked_p2b
-+ xclocked.p1a xclocked.p2a xclocked.p2h xclocked.p2hb vmeter_xp#branch vmeter_outp#branch dvdd
++ xclocked.p1a xclocked.p2a xclocked.p2h xclocked.p2hb xclocked.p1vicm vmeter_xp#branch vmeter_outp#branch dvdd
 + clocked_rp clocked_rn clocked_qp clocked_qn clocked_pp clocked_pn clocked_vicm
++ clocked_r8p clocked_r8n clocked_t8p clocked_t8n clocked_q2p clocked_q2n clocked_t2p clocked_t2n
 option noinit
 tran 0.05n 1150n
 let half = v(dvdd)[0] / 2
@@ -183,6 +252,7 @@ let t_p2h_fall = -1
 let t_p2hb_rise = -1
 let t_p1a_fall = -1
 let t_p2a_fall = -1
+let t_p1vicm_rise = -1
 meas tran t_phi1_fall when v(clocked_phi1)=$&half fall=1
 meas tran t_phi2h_rise when v(clocked_phi2h)=$&half rise=1
 meas tran t_phi2h_fall when v(clocked_phi2h)=$&half fall=1
@@ -196,11 +266,12 @@ meas tran t_p2h_fall when v(xclocked.p2h)=$&half fall=1
 meas tran t_p2hb_rise when v(xclocked.p2hb)=$&half rise=1
 meas tran t_p1a_fall when v(xclocked.p1a)=$&half fall=1
 meas tran t_p2a_fall when v(xclocked.p2a)=$&half fall=2
+meas tran t_p1vicm_rise when v(xclocked.p1vicm)=$&half rise=1
 
 let found = t_phi1_fall gt 0 and t_phi2h_rise gt 0 and t_phi2h_fall gt 0 and t_p1_fall gt 0
 let found = found and t_p1b_rise gt 0 and t_p1_rise gt 0 and t_p1b_fall gt 0 and t_p2h_rise gt 0
 let found = found and t_p2hb_fall gt 0 and t_p2h_fall gt 0 and t_p2hb_rise gt 0
-let found = found and t_p1a_fall gt 0 and t_p2a_fall gt 0
+let found = found and t_p1a_fall gt 0 and t_p2a_fall gt 0 and t_p1vicm_rise gt 0
 if found
   let skew_a = abs(t_p1_fall - t_p1b_rise) * 1e12
   let skew_b = abs(t_p1_rise - t_p1b_fall) * 1e12
@@ -218,9 +289,9 @@ if found
   echo "driver_delay_ns = $&delay_ns"
   echo "phase_gap_ns = $&gap_ns"
 
-* Time from the fall of p2h and the rise of p2hb to the rise of p1 at the hand-over to vicm
-  let handover_n_ps = (t_p1_rise - t_p2h_fall) * 1e12
-  let handover_p_ps = (t_p1_rise - t_p2hb_rise) * 1e12
+* Time from the fall of p2h and the rise of p2hb to the rise of p1vicm at the hand-over to vicm
+  let handover_n_ps = (t_p1vicm_rise - t_p2h_fall) * 1e12
+  let handover_p_ps = (t_p1vicm_rise - t_p2hb_rise) * 1e12
   echo "handover_nmos_ps = $&handover_n_ps"
   echo "handover_pmos_ps = $&handover_p_ps"
 
@@ -255,7 +326,15 @@ let rest_worst = -1
 meas tran rest_worst max rest_rp from=80n to=95n
 let rest_mv = rest_worst * 1e3
 compose rest_set values $&rest_mv
-foreach plate rest_rn rest_qp rest_qn rest_pp rest_pn
+let rest_r8p = abs(v(clocked_r8p) - v(clocked_vicm))
+let rest_r8n = abs(v(clocked_r8n) - v(clocked_vicm))
+let rest_t8p = abs(v(clocked_t8p) - v(clocked_vicm))
+let rest_t8n = abs(v(clocked_t8n) - v(clocked_vicm))
+let rest_q2p = abs(v(clocked_q2p) - v(clocked_vicm))
+let rest_q2n = abs(v(clocked_q2n) - v(clocked_vicm))
+let rest_t2p = abs(v(clocked_t2p) - v(clocked_vicm))
+let rest_t2n = abs(v(clocked_t2n) - v(clocked_vicm))
+foreach plate rest_rn rest_qp rest_qn rest_pp rest_pn rest_r8p rest_r8n rest_t8p rest_t8n rest_q2p rest_q2n rest_t2p rest_t2n
   let plate_worst = -1
   meas tran plate_worst max $plate from=80n to=95n
   let plate_mv = plate_worst * 1e3

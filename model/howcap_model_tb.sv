@@ -7,6 +7,7 @@ module howcap_model_tb;
     real  inp, inn, avdd, outp, outn;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
+    logic [1:0] gain;
     logic sample;
 
     real    common;
@@ -16,6 +17,7 @@ module howcap_model_tb;
     integer file;
     integer index;
     string  path;
+    string  code;
 
     howcap_model dut (.*);
 
@@ -28,6 +30,13 @@ module howcap_model_tb;
             || !$value$plusargs("common=%f", common) || !$value$plusargs("supply=%f", avdd))
             $fatal(1, "howcap_model_tb: +stimulus=, +count=, +common= and +supply= are needed");
         void'($value$plusargs("avdd=%f", avdd));
+
+        // Set the gain pins from two binary digits
+        if (!$value$plusargs("code=%s", code))
+            $fatal(1, "howcap_model_tb: +code= is needed");
+        if (code.len() != 2 || (code[0] != "0" && code[0] != "1") || (code[1] != "0" && code[1] != "1"))
+            $fatal(1, "howcap_model_tb: +code=%s is not two binary digits", code);
+        gain = {code[0] == "1", code[1] == "1"};
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "howcap_model_tb: cannot open %s", path);

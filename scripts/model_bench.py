@@ -18,6 +18,8 @@ NGSPICE_ERRORS = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) abo
                             re.IGNORECASE | re.MULTILINE)
 MODEL_SOURCES = ["model/howcap_model.sv", "rtl/clkgen.sv", "model/howcap_model_tb.sv"]
 RAMP_SAMPLES = 32
+CODES = {4: "00", 2: "01", 8: "10"}
+FULL_SCALE = 1.2
 SINE_SAMPLES = 4096
 SINE_HZ = 1e3
 SINE_AMPLITUDE = 0.15
@@ -58,21 +60,28 @@ def expand(path):
     return "\n".join(lines)
 
 
-def assemble(path, header, netlist):
-    """Put the corner's header and signoff's cells between the title and the deck."""
+def assemble(path, header, netlist, gain=4):
+    """Put the corner's header and signoff's cells between the title and the deck, and set the gain."""
     title, _, body = expand(path).partition("\n")
+    lines = body.rstrip().splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise benchlog.BenchDataError(f"{path} does not end with .end")
+
+    # Set the gain at the end of the netlist, where the last definition wins
+    lines.insert(len(lines) - 1, f".param gain={gain}")
+    body = "\n".join(lines)
     return f"{title}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
-def simulate(name, path, folder, header, netlist):
-    """Run one deck in its own folder and return its log."""
+def simulate(name, path, folder, header, netlist, gain=4):
+    """Run one deck at one gain in its own folder and return its log."""
     run_folder = os.path.join(folder, name)
     os.makedirs(run_folder, exist_ok=True)
     with open(os.path.join(run_folder, "run.sp"), "w", encoding="utf-8") as handle:
-        handle.write(assemble(path, header, netlist))
+        handle.write(assemble(path, header, netlist, gain))
     with open(os.path.join(run_folder, ".spiceinit"), "w", encoding="utf-8") as handle:
         handle.write(SPICEINIT)
-    print(f"simulating {name} from {path}", flush=True)
+    print(f"simulating {name} from {path} at gain {gain}", flush=True)
     start = time.monotonic()
     with open(os.path.join(run_folder, "run.log"), "w", encoding="utf-8") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log,
@@ -108,15 +117,26 @@ def compile_model(folder):
     return binary
 
 
-def run_model(binary, name, inputs, parameters, seed, folder):
-    """Run the model on one differential input a sample and return its sample records."""
+def model_arguments(fitted, supply, noise_rms):
+    """The model's plusargs for every mode, from the fitted parameters."""
+    parameters = {}
+    for mode in model_fit.MODES:
+        parameters[f"gain_{mode}"] = fitted["modes"][mode]["gain"]
+        parameters[f"offset_{mode}"] = fitted["modes"][mode]["offset"]
+        parameters[f"tau_ns_{mode}"] = fitted["modes"][mode]["tau_ns"]
+    parameters.update(supply_gain=fitted["supply_gain"], supply=supply, noise_rms=noise_rms)
+    return parameters
+
+
+def run_model(binary, name, inputs, parameters, gain, seed, folder):
+    """Run the model at one gain on one differential input a sample and return its sample records."""
     stimulus = os.path.join(folder, f"{name}.txt")
     with open(stimulus, "w", encoding="utf-8") as handle:
         handle.writelines(f"{value:.12e}\n" for value in inputs)
     arguments = [f"+stimulus={stimulus}", f"+count={len(inputs)}", f"+common={INPUT_COMMON}"]
     arguments += [f"+{key}={value:.12e}" for key, value in parameters.items()]
-    arguments.append(f"+seed={seed}")
-    print(f"running the model on {name}, {len(inputs)} samples", flush=True)
+    arguments += [f"+code={CODES[gain]}", f"+seed={seed}"]
+    print(f"running the model on {name} at gain {gain}, {len(inputs)} samples", flush=True)
     result = subprocess.run(["vvp", "-n", binary] + arguments, capture_output=True, text=True, check=False)
     log = os.path.join(folder, f"{name}.log")
     with open(log, "w", encoding="utf-8") as handle:
@@ -124,6 +144,22 @@ def run_model(binary, name, inputs, parameters, seed, folder):
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise benchlog.BenchDataError(f"the model failed on {name}, see {log}")
     return benchlog.read_records(log, "sample:", ["vin", "vout"], count=len(inputs))
+
+
+def compare_ramp(mode, binary, parameters, seed, folder, header, netlist):
+    """Largest difference of the model from the transistors on the ramp of one gain."""
+    log = simulate(f"ramp_{mode}", "benches/model_ramp.sp", folder, header, netlist, mode)
+    transistors = benchlog.parse_records(log.splitlines(), "sample:")
+    if len(transistors) != RAMP_SAMPLES or any("vin" not in r or "vout" not in r for r in transistors):
+        raise benchlog.BenchDataError(f"ramp at gain {mode} gave {len(transistors)} samples, "
+                                      f"expected {RAMP_SAMPLES}")
+    inputs = [r["vin"] for r in transistors]
+    span = max(inputs) - min(inputs)
+    if abs(span - FULL_SCALE / mode) > 0.02 * FULL_SCALE / mode:
+        raise benchlog.BenchDataError(f"ramp at gain {mode} spans {span:.4f} V of input, "
+                                      f"not the {FULL_SCALE / mode:.4f} V of the mode")
+    model = run_model(binary, f"ramp_{mode}_model", inputs, parameters, mode, seed, folder)
+    return model_fit.max_error(transistors, model)
 
 
 def main():
@@ -136,8 +172,8 @@ def main():
         seed = int(os.environ.get("SIGNOFF_SEED") or MODEL_SEED)
 
         # Simulate the blocks at this corner
-        simulate("gain", "benches/model_gain.sp", folder, header, netlist)
-        simulate("step", "benches/step.sp", folder, header, netlist)
+        for mode in model_fit.MODES:
+            simulate(f"gain_{mode}", "benches/model_gain.sp", folder, header, netlist, mode)
         simulate("ripple", "benches/psrr.sp", folder, header, netlist)
         simulate("noise", "benches/noise.sp", folder, header, netlist)
         sum_noise(folder)
@@ -146,29 +182,25 @@ def main():
         fitted = model_fit.fit(folder)
         model_fit.report(fitted)
 
-        # Compare on the ramp without noise
+        # Compare on the ramps of gains 4 and 8 without noise
         # ngspice's devices make no noise in a transient, so the model's noise is off here.
-        ramp_log = simulate("ramp", "benches/model_ramp.sp", folder, header, netlist)
-        transistors = benchlog.parse_records(ramp_log.splitlines(), "sample:")
-        if len(transistors) != RAMP_SAMPLES or any("vin" not in r or "vout" not in r for r in transistors):
-            raise benchlog.BenchDataError(f"ramp run gave {len(transistors)} samples, expected {RAMP_SAMPLES}")
         binary = compile_model(folder)
-        parameters = {key: fitted[key] for key in ("gain", "offset", "tau_ns", "supply_gain")}
-        parameters.update(supply=supply, noise_rms=0.0)
-        model = run_model(binary, "ramp_model", [r["vin"] for r in transistors], parameters, seed,
-                          folder)
-        error = model_fit.max_error(transistors, model)
+        parameters = model_arguments(fitted, supply, 0.0)
+        errors = {}
+        for mode in (4, 8):
+            errors[mode] = compare_ramp(mode, binary, parameters, seed, folder, header, netlist)
 
         # Run the model alone on a sine with noise
         sine = [SINE_AMPLITUDE * math.sin(2 * math.pi * SINE_HZ * n * SAMPLE_PERIOD)
                 for n in range(SINE_SAMPLES)]
-        parameters.update(noise_rms=fitted["noise_rms"])
-        records = run_model(binary, "sine_model", sine, parameters, seed, folder)
+        parameters = model_arguments(fitted, supply, fitted["noise_rms"])
+        records = run_model(binary, "sine_model", sine, parameters, 4, seed, folder)
         sndr = model_fit.sndr_db([r["vout"] for r in records], SINE_HZ, SAMPLE_PERIOD)
     except (benchlog.BenchDataError, ValueError, OSError) as error_message:
         benchlog.fail(str(error_message))
 
-    print(f"max_error_mv = {error * 1e3:.4f}")
+    print(f"max_error_mv = {errors[4] * 1e3:.4f}")
+    print(f"max_error_gain8_mv = {errors[8] * 1e3:.4f}")
     print(f"sndr_db = {sndr:.2f}")
     print(f"model bench took {time.monotonic() - started:.0f} s")
 

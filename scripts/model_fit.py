@@ -9,7 +9,11 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlog  # noqa: E402
 
-GAIN_SAMPLES = 9
+MODES = (4, 2, 8)
+GAIN_SAMPLES = 12
+HELD_SAMPLES = 9
+HIGH_V = 0.8
+LOW_V = 0.1
 RIPPLE_SAMPLES = 10
 FLOOR_MARGIN_DB = 10.0
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -39,7 +43,7 @@ def fit_gain(records):
     """Fit gain and input-referred offset to the last sample of each of three held inputs."""
     if len(records) != GAIN_SAMPLES:
         raise benchlog.BenchDataError(f"gain run has {len(records)} samples, expected {GAIN_SAMPLES}")
-    points = [(record["vin"], record["vout"]) for record in records[2::3]]
+    points = [(record["vin"], record["vout"]) for record in records[2:HELD_SAMPLES:3]]
     mean_in = sum(x for x, _ in points) / len(points)
     mean_out = sum(y for _, y in points) / len(points)
     spread = sum((x - mean_in) ** 2 for x, _ in points)
@@ -59,6 +63,33 @@ def fit_tau(text, source):
     if rise <= 0 or fall <= 0:
         raise benchlog.BenchDataError(f"{source}: time constants must be positive")
     return (rise + fall) / 2
+
+
+def check_mode(path, mode):
+    """Fail unless the mode bits of the run in PATH select MODE."""
+    records = benchlog.read_records(path, "modes:", ["mode2", "mode8"], count=1)
+    levels = {}
+    for bit in ("mode2", "mode8"):
+        value = records[0][bit]
+        if value > HIGH_V:
+            levels[bit] = True
+        elif value < LOW_V:
+            levels[bit] = False
+        else:
+            raise benchlog.BenchDataError(f"{path}: {bit} sits at {value} V, neither high nor low")
+    expected = {"mode2": mode == 2, "mode8": mode == 8}
+    if levels != expected:
+        raise benchlog.BenchDataError(f"{path}: mode bits {levels} do not select gain {mode}")
+
+
+def fit_mode(folder, mode):
+    """Gain, offset and time constant of one mode from its run."""
+    path = os.path.join(folder, f"gain_{mode}", "run.log")
+    check_mode(path, mode)
+    gain, offset = fit_gain(benchlog.read_records(path, "sample:", ["vin", "vout"]))
+    if abs(gain / mode - 1) > 0.25:
+        raise benchlog.BenchDataError(f"{path}: fitted gain {gain:.4f} is not near {mode}")
+    return {"gain": gain, "offset": offset, "tau_ns": fit_tau(read_text(path), path)}
 
 
 def bin_value(values, index):
@@ -94,11 +125,7 @@ def fit_supply(records):
 
 def fit(folder):
     """Read the block runs in FOLDER and return the model's parameters."""
-    gain_records = benchlog.read_records(os.path.join(folder, "gain", "run.log"), "sample:",
-                                         ["vin", "vout"])
-    gain, offset = fit_gain(gain_records)
-    step_log = os.path.join(folder, "step", "run.log")
-    tau_ns = fit_tau(read_text(step_log), step_log)
+    modes = {mode: fit_mode(folder, mode) for mode in MODES}
     ripple_records = benchlog.read_records(os.path.join(folder, "ripple", "run.log"), "sample:",
                                            ["time", "vout", "avdd"])
     supply_gain, rejection_db = fit_supply(ripple_records)
@@ -107,9 +134,7 @@ def fit(folder):
     if noise_uv <= 0:
         raise benchlog.BenchDataError(f"{noise_log}: noise must be positive")
     return {
-        "gain": gain,
-        "offset": offset,
-        "tau_ns": tau_ns,
+        "modes": modes,
         "supply_gain": supply_gain,
         "rejection_db": rejection_db,
         "noise_rms": noise_uv * 1e-6,
@@ -117,9 +142,11 @@ def fit(folder):
 
 
 def report(parameters):
-    print(f"gain = {parameters['gain']:.6f}")
-    print(f"offset_mv = {parameters['offset'] * 1e3:.4f}")
-    print(f"tau_ns = {parameters['tau_ns']:.3f}")
+    for mode in MODES:
+        fitted = parameters["modes"][mode]
+        print(f"gain_{mode} = {fitted['gain']:.6f}")
+        print(f"offset_{mode}_mv = {fitted['offset'] * 1e3:.4f}")
+        print(f"tau_{mode}_ns = {fitted['tau_ns']:.3f}")
     print(f"rejection_db = {parameters['rejection_db']:.2f}")
     print(f"noise_uvrms = {parameters['noise_rms'] * 1e6:.2f}")
 

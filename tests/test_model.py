@@ -2,6 +2,7 @@
 import math
 import os
 import random
+import re
 import shutil
 import subprocess
 import sys
@@ -18,6 +19,18 @@ from scripthelp import figures_of  # noqa: E402
 
 SOURCES = ["model/howcap_model.sv", "rtl/clkgen.sv", "model/howcap_model_tb.sv"]
 AMPLIFY_NS = 406.25
+
+
+MODE_PARAMETERS = {2: (1.9, -2e-3, 60.0), 4: (4.0, 0.0, 30.0), 8: (8.2, 1e-3, 100.0)}
+CODES = {"00": 4, "01": 2, "10": 8, "11": 4}
+
+
+def mode_plusargs(parameters=None):
+    """Plusargs of the three modes, each with its own gain, offset and tau."""
+    arguments = {}
+    for mode, (gain, offset, tau_ns) in (parameters or MODE_PARAMETERS).items():
+        arguments.update({f"gain_{mode}": gain, f"offset_{mode}": offset, f"tau_ns_{mode}": tau_ns})
+    return arguments
 
 
 def expected_samples(inputs, gain, offset, tau_ns, supply_gain=0.0, ripple=0.0):
@@ -56,8 +69,8 @@ class ModelRun:
         with open(stimulus, "w", encoding="utf-8") as handle:
             handle.writelines(f"{value!r}\n" for value in inputs)
         arguments = {"stimulus": stimulus, "count": len(inputs), "common": 0.9, "supply": 1.8,
-                     "gain": 4.0, "offset": 0.0, "tau_ns": 30.0, "supply_gain": 0.0,
-                     "noise_rms": 0.0, "seed": 1}
+                     "supply_gain": 0.0, "noise_rms": 0.0, "seed": 1, "code": "00"}
+        arguments.update(mode_plusargs())
         arguments.update(plusargs)
         command = ["vvp", "-n", cls.binary] + [f"+{key}={value}" for key, value in arguments.items()
                                                if value is not None]
@@ -70,28 +83,48 @@ class ModelTest(unittest.TestCase):
     def test_known_gain_offset_and_tau(self):
         print("model: gain 4, offset +1 mV and tau 100 ns give the equation's samples")
         inputs = [0.1, -0.05, 0.0, 0.15]
-        result, outputs = ModelRun.run(inputs, gain=4.0, offset=1e-3, tau_ns=100.0)
+        result, outputs = ModelRun.run(inputs, gain_4=4.0, offset_4=1e-3, tau_ns_4=100.0)
         self.assertEqual(result.returncode, 0, result.stderr)
         expected = expected_samples(inputs, 4.0, 1e-3, 100.0)
         self.assertEqual(len(outputs), len(expected))
         for ours, theirs in zip(outputs, expected):
             self.assertAlmostEqual(ours, theirs, delta=1e-9)
 
-    def test_gain_two_halves_the_output(self):
-        print("model: gain 2 gives half the output of gain 4")
-        _, four = ModelRun.run([0.1, 0.1], gain=4.0)
-        _, two = ModelRun.run([0.1, 0.1], gain=2.0)
-        self.assertAlmostEqual(four[1], 0.4, delta=1e-6)
-        self.assertAlmostEqual(two[1], 0.2, delta=1e-6)
+    def test_each_mode_has_its_own_parameters(self):
+        print("model: gains 2, 4 and 8 each follow their own gain, offset and tau")
+        inputs = [0.05, -0.02, 0.03]
+        for code, mode in (("01", 2), ("00", 4), ("10", 8)):
+            result, outputs = ModelRun.run(inputs, code=code)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            expected = expected_samples(inputs, *MODE_PARAMETERS[mode])
+            self.assertEqual(len(outputs), len(expected))
+            for ours, theirs in zip(outputs, expected):
+                self.assertAlmostEqual(ours, theirs, delta=1e-9, msg=f"gain {mode}")
+
+    def test_codes_select_the_modes(self):
+        print("model: codes 00, 01, 10 and 11 give gains 4, 2, 8 and 4")
+        settled = {mode: (gain, offset, 1.0) for mode, (gain, offset, _) in MODE_PARAMETERS.items()}
+        for code, mode in CODES.items():
+            _, outputs = ModelRun.run([0.05], code=code, **mode_plusargs(settled))
+            gain, offset, _ = settled[mode]
+            self.assertAlmostEqual(outputs[0], gain * (0.05 + offset), delta=1e-9, msg=f"code {code}")
+
+    def test_gain_bits_not_swapped(self):
+        print("model: code 10 gives four times the output of code 01")
+        unit = {mode: (float(mode), 0.0, 1.0) for mode in (2, 4, 8)}
+        _, eight = ModelRun.run([0.05], code="10", **mode_plusargs(unit))
+        _, two = ModelRun.run([0.05], code="01", **mode_plusargs(unit))
+        self.assertAlmostEqual(eight[0], 0.4, delta=1e-9)
+        self.assertAlmostEqual(two[0], 0.1, delta=1e-9)
 
     def test_offset_sign(self):
         print("model: -2 mV of offset moves a zero input to -8 mV")
-        _, outputs = ModelRun.run([0.0, 0.0], offset=-2e-3)
+        _, outputs = ModelRun.run([0.0, 0.0], offset_4=-2e-3)
         self.assertAlmostEqual(outputs[1], -8e-3, delta=1e-9)
 
     def test_slow_tau_leaves_the_held_output(self):
         print("model: tau 406.25 ns leaves exp(-1) of the held output after a step")
-        _, outputs = ModelRun.run([0.1, -0.1], tau_ns=AMPLIFY_NS)
+        _, outputs = ModelRun.run([0.1, -0.1], tau_ns_4=AMPLIFY_NS)
         settled = math.exp(-1)
         first = 0.4 * (1 - settled)
         self.assertAlmostEqual(outputs[0], first, delta=1e-9)
@@ -114,11 +147,44 @@ class ModelTest(unittest.TestCase):
         self.assertEqual(first, again)
         self.assertNotEqual(first, other)
 
-    def test_missing_parameter_fails(self):
-        print("model: a missing +tau_ns fails")
-        result, outputs = ModelRun.run([0.1], tau_ns=None)
+    def assert_model_fails(self, words, **plusargs):
+        result, outputs = ModelRun.run([0.1], **plusargs)
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(outputs, [])
+        self.assertIn(words, result.stdout + result.stderr)
+
+    def test_missing_parameter_fails(self):
+        print("model: a missing +tau_ns_8 or +offset_2 fails")
+        self.assert_model_fails("+tau_ns_8= is missing", tau_ns_8=None)
+        self.assert_model_fails("+offset_2= is missing", offset_2=None)
+
+    def test_garbled_parameter_fails(self):
+        print("model: +gain_8=abc, +offset_4=1.5mV and +tau_ns_2=0 fail")
+        self.assert_model_fails("+gain_8=abc is not a number", gain_8="abc")
+        self.assert_model_fails("+offset_4=1.5mV is not a number", offset_4="1.5mV")
+        self.assert_model_fails("must be positive", tau_ns_2=0)
+
+    def test_missing_or_garbled_code_fails(self):
+        print("model: no +code, +code=2 and +code=1x fail")
+        self.assert_model_fails("+code= is needed", code=None)
+        self.assert_model_fails("not two binary digits", code="2")
+        self.assert_model_fails("not two binary digits", code="1x")
+
+
+FIT_CASES = {4: (4.02, 0.5e-3, 24.0, 22.0), 2: (1.99, -1e-3, 18.0, 17.0), 8: (7.9, 0.2e-3, 40.0, 38.0)}
+
+
+def gain_log(mode, gain, offset, tau_rise, tau_fall, bits=None, samples=12):
+    """A gain and step run of one mode, the first sample of each hold 1 mV off."""
+    mode2, mode8 = bits if bits else (1.8 * (mode == 2), 1.8 * (mode == 8))
+    lines = ["Circuit: * howcap model fit, gain sequence and step\n", f"modes: mode2={mode2} mode8={mode8}\n"]
+    levels = [0.5] * 3 + [0.0] * 3 + [-0.5] * 3 + [-0.6, 0.6, -0.6]
+    for index, level in enumerate(levels[:samples]):
+        vin = level / mode
+        vout = gain * (vin + offset) + (1e-3 if index % 3 == 0 and index < 9 else 0.0)
+        lines.append(f"sample: index={index + 1} vin={vin:.9g} vout={vout:.9g}\n")
+    lines.append(f"tau_rise_ns = {tau_rise}\ntau_fall_ns = {tau_fall}\n")
+    return "".join(lines)
 
 
 def ripple_log(ratio, harmonic=1e-8):
@@ -136,8 +202,9 @@ def ripple_log(ratio, harmonic=1e-8):
 class FitTest(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
-        for name in ("gain", "step", "noise"):
-            shutil.copytree(os.path.join(CASES, name), os.path.join(self.folder, name))
+        shutil.copytree(os.path.join(CASES, "noise"), os.path.join(self.folder, "noise"))
+        for mode, values in FIT_CASES.items():
+            self.write(f"gain_{mode}/run.log", gain_log(mode, *values))
         self.write("ripple/run.log", ripple_log(-1e-3))
 
     def tearDown(self):
@@ -159,14 +226,43 @@ class FitTest(unittest.TestCase):
         return result, figures_of(result.stdout)
 
     def test_known_parameters(self):
-        print("fit: gain 4.02, offset +0.5 mV, tau 23 ns, 60 dB and 62.65 uV")
+        print("fit: each mode's gain, offset and tau, 60 dB and 62.65 uV")
         result, figures = self.fit()
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertAlmostEqual(figures["gain"], 4.02, delta=1e-6)
-        self.assertAlmostEqual(figures["offset_mv"], 0.5, delta=1e-4)
-        self.assertAlmostEqual(figures["tau_ns"], 23.0, delta=1e-3)
+        for mode, (gain, offset, tau_rise, tau_fall) in FIT_CASES.items():
+            self.assertAlmostEqual(figures[f"gain_{mode}"], gain, delta=1e-6)
+            self.assertAlmostEqual(figures[f"offset_{mode}_mv"], offset * 1e3, delta=1e-4)
+            self.assertAlmostEqual(figures[f"tau_{mode}_ns"], (tau_rise + tau_fall) / 2, delta=1e-3)
         self.assertAlmostEqual(figures["rejection_db"], 60.0, delta=0.01)
         self.assertAlmostEqual(figures["noise_uvrms"], 62.65, delta=0.01)
+
+    def test_runs_of_two_modes_swapped_fail(self):
+        print("fit: the gain-2 run in the gain-8 folder and back fails on the mode bits")
+        two = os.path.join(self.folder, "gain_2", "run.log")
+        eight = os.path.join(self.folder, "gain_8", "run.log")
+        os.rename(two, two + ".moved")
+        os.rename(eight, two)
+        os.rename(two + ".moved", eight)
+        result, figures = self.fit()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("do not select gain", result.stderr)
+
+    def test_mode_bits_unset_fail(self):
+        print("fit: a gain-8 run whose mode bits stayed low fails, and so does one at half supply")
+        self.write("gain_8/run.log", gain_log(8, *FIT_CASES[8], bits=(0, 0)))
+        result, _ = self.fit()
+        self.assertIn("do not select gain 8", result.stderr)
+        self.write("gain_8/run.log", gain_log(8, *FIT_CASES[8], bits=(0, 0.5)))
+        result, _ = self.fit()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("neither high nor low", result.stderr)
+
+    def test_gain_far_from_its_mode_fails(self):
+        print("fit: a gain-8 run that gains 4 fails even with the right mode bits")
+        self.write("gain_8/run.log", gain_log(8, 4.0, 0.0, 40.0, 38.0))
+        result, _ = self.fit()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("not near 8", result.stderr)
 
     def test_supply_ratio_keeps_its_sign(self):
         print("fit: output ripple in antiphase gives a negative ratio, in phase a positive one")
@@ -183,25 +279,34 @@ class FitTest(unittest.TestCase):
         self.assertIn("spare bins", result.stderr)
 
     def test_garbled_gain_run_fails(self):
-        print("fit: a gain run with a nan sample fails")
-        self.copy_case("gain_garbled.log", "gain/run.log")
+        print("fit: a gain-2 run with a nan sample fails")
+        text = re.sub(r"(index=6 vin=\S+ vout=)\S+", r"\1-nan", gain_log(2, *FIT_CASES[2]))
+        self.assertIn("index=6 vin=0 vout=-nan", text)
+        self.write("gain_2/run.log", text)
         result, figures = self.fit()
         self.assertNotEqual(result.returncode, 0)
-        self.assertNotIn("gain", figures)
+        self.assertNotIn("gain_2", figures)
 
     def test_short_gain_run_fails(self):
-        print("fit: a gain run cut off after four samples fails")
-        self.copy_case("gain_short.log", "gain/run.log")
+        print("fit: a gain-8 run cut off after nine samples fails")
+        self.write("gain_8/run.log", gain_log(8, *FIT_CASES[8], samples=9))
         result, figures = self.fit()
         self.assertNotEqual(result.returncode, 0)
-        self.assertIn("expected 9", result.stderr)
+        self.assertIn("expected 12", result.stderr)
 
     def test_untimed_step_fails(self):
-        print("fit: a step run without both time constants fails")
-        self.copy_case("step_failed.log", "step/run.log")
+        print("fit: a gain-4 run without its falling time constant fails")
+        self.write("gain_4/run.log", gain_log(4, *FIT_CASES[4]).replace("tau_fall_ns = 22.0\n", ""))
         result, figures = self.fit()
         self.assertNotEqual(result.returncode, 0)
-        self.assertIn("tau_rise_ns", result.stderr)
+        self.assertIn("tau_fall_ns", result.stderr)
+
+    def test_missing_mode_run_fails(self):
+        print("fit: no gain-2 run fails")
+        os.remove(os.path.join(self.folder, "gain_2", "run.log"))
+        result, figures = self.fit()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("gain_2", result.stderr)
 
     def test_missing_noise_fails(self):
         print("fit: no noise figure fails")
@@ -270,6 +375,24 @@ class BenchTest(unittest.TestCase):
         subcircuits = [line.split()[1] for line in lines if line.lower().startswith(".subckt")]
         self.assertEqual(subcircuits, ["core"])
         self.assertFalse(any(line.lower().startswith(".include") for line in lines[3:]))
+
+    def test_gain_is_set_last(self):
+        print("bench: the assembled ramp deck sets the asked gain after its own gain=4 and before .end")
+        deck = model_bench.assemble("benches/model_ramp.sp", "/corner/header.spice", "/corner/cells.spice", 8)
+        lines = [line.strip().lower() for line in deck.splitlines()]
+        settings = [index for index, line in enumerate(lines) if line.startswith(".param gain=")]
+        self.assertEqual([lines[index] for index in settings], [".param gain=4", ".param gain=8"])
+        self.assertEqual(lines[-1], ".end")
+        self.assertEqual(settings[-1], len(lines) - 2)
+
+    def test_deck_without_end_fails(self):
+        print("bench: a deck cut off before .end fails")
+        with tempfile.TemporaryDirectory(dir=ROOT) as folder:
+            path = os.path.join(folder, "cut.sp")
+            with open(path, "w", encoding="utf-8") as handle:
+                handle.write("* cut deck\nR1 a 0 1k\n.control\nop\n.endc\n")
+            with self.assertRaises(benchlog.BenchDataError):
+                model_bench.assemble(os.path.relpath(path, ROOT), "h.spice", "c.spice")
 
     def test_missing_header_fails(self):
         print("bench: no SIGNOFF_HEADER fails before any simulation")

@@ -117,7 +117,7 @@ The other corner gave a setup slack of 17.3823 ns (fast) and a hold slack of 0.8
 
 ## Planted faults
 
-Two patches plant a slip in the logic, and each `[[fault]]` entry expects the row `clkgen_bench` to fail. Each was checked on a copy of commit 6bd2060 with the patch applied by `patch -p1` and the gate netlist rebuilt (`make -B build/clkgen/clkgen.spice`), and on the clean copy `signoff sim signoff/howcap.toml clkgen` printed `bench_failures = 0`.
+Two patches plant a slip in the logic, and each `[[fault]]` entry expects the row `clkgen_bench` to fail. Each was checked on a copy of commit 6bd2060 with the patch applied by `patch -p1` and the gate netlist rebuilt (`make -B build/clkgen/clkgen.spice`), and on the clean worktree of the same commit `signoff sim signoff/howcap.toml clkgen` printed `bench_failures = 0`.
 
 | Patch | Slip | `bench_failures` on the copy |
 |---|---|---|

@@ -96,7 +96,7 @@ Note that phi2 cannot be defined earlier, because the count runs through reset f
 | Die and core | 60 x 60 um die, 40 x 40 um core, placement density 0.35 |
 | Seed | `OR_SEED = 1` |
 
-The die is larger than the 64 cells need, because the platform's met5 straps have a 27.2 um pitch and a smaller core gets no strap.
+The die is larger than the 70 cells need, because the platform's met5 straps have a 27.2 um pitch and a smaller core gets no strap.
 
 After the flow, `flow/clkgen/timing.tcl` loads one corner at a time in OpenROAD with the routed database, the flow's final SDC and its extracted parasitics (`6_final.spef`, from OpenRCX with the platform's rules), propagates the clock and sets `set_timing_derate -early 0.95 -late 1.05`. Note that the same extraction serves both corners. `scripts/flow_figures.py` then reads the reports. It takes `route_violations` as the detailed router's DRC count plus the nets that break the antenna rule, and fails when the DRC report lists a different number of violations. It takes the worst setup and hold slack over both corners, and fails when a report is missing, holds an error, names an unconstrained endpoint or has no slack for a check.
 
@@ -113,7 +113,7 @@ The figures below come from `signoff sim signoff/howcap.toml clkgen` and `signof
 | `hold_slack_ns` | at least 0 | 0.1302 | fast corner, `running` into bit 1 of the code register |
 | `routed_bench_failures` | | 0 | routed netlist `6_final.v` |
 
-The other corner gave a setup slack of 17.3823 ns (fast) and a hold slack of 0.8620 ns (slow, `rst_n` into `running`). The routed netlist holds 70 cells, 24 of them delay cells that the flow added to meet the hold margin. The `clkgen` bench ran in under 2 s and the `clkgen_flow` bench in 76 s, of which the flow took 72 s.
+The other corner gave a setup slack of 17.3823 ns (fast) and a hold slack of 0.8620 ns (slow, `rst_n` into `running`). The routed netlist holds 70 cells, 24 of them delay cells that the flow added to meet the hold margin. The `clkgen` bench ran in 2.4 s and the `clkgen_flow` bench in 76 s, of which the flow took 72 s.
 
 ## Planted faults
 

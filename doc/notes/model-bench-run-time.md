@@ -10,7 +10,9 @@ The first model bench with the gain modes fitted each mode from its own run of t
 | gain sequence and step, gain 2 | 1 ns | 62 s |
 | gain sequence and step, gain 8 | 1 ns | 59 s |
 | ripple (supply rejection deck) | its own | 133 s |
+| noise (noise deck) | its own | 30 s |
 | ramp, gain 4 | 2 ns | 114 s |
+| ramp, gain 8 | 2 ns | 103 s |
 
 ## Cause
 
@@ -26,5 +28,7 @@ Copies of the runs were made with longer steps at tt and compared with the runs 
 | gain sequence and step, gain 2 | 5 ns | 32 s | time constant 15.43 to 15.36 ns, with both edges at the same value |
 | ramp, gain 4 | 5 ns | 84 s | every strobe within 1 uV |
 | ramp, gain 4 | 10 ns | 63 s | every strobe within 1 uV |
+| ramp, gain 8 | 10 ns | 80 s | first strobe 17 uV, the others within 6 uV |
+| ramp, gain 8 | 5 ns | 88 s | first strobe 4 uV, the others within 1 uV |
 
-The 5 ns limit coarsens the crossing times that give the time constant, so the gain decks keep 2 ns and the ramps take 10 ns. The times were measured while other simulations shared the machine.
+The 5 ns limit coarsens the crossing times that give the time constant, so the gain decks keep 2 ns. The ramps take 5 ns, because 10 ns moved the first strobe of gain 8, which sets its figure, by 2% of that figure. The times were measured while other simulations shared the machine.

@@ -32,3 +32,5 @@ Copies of the runs were made with longer steps at tt and compared with the runs 
 | ramp, gain 8 | 5 ns | 88 s | first strobe 4 uV, the others within 1 uV |
 
 The 5 ns limit coarsens the crossing times that give the time constant, so the gain decks keep 2 ns. The ramps take 5 ns, because 10 ns moved the first strobe of gain 8, which sets its figure, by 2% of that figure. The times were measured while other simulations shared the machine.
+
+With these limits, `signoff sim signoff/howcap.toml model --corner tt` took 464 s: 40, 51 and 54 s for the gain runs of gains 4, 2 and 8, 101 s for the ripple, 27 s for the noise, and 95 and 96 s for the ramps of gains 4 and 8. The ripple and noise runs use the supply rejection and noise decks as they stand, so their share moves with those decks.

@@ -7,8 +7,6 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlog  # noqa: E402
 
-GAIN = 4.0
-
 
 def integrate(rows):
     """Integrate a density in V/sqrt(Hz) over its record; return (V^2, low Hz, high Hz)."""
@@ -32,16 +30,20 @@ def integrate(rows):
 def main():
     try:
         folder = benchlog.run_dir()
+        referral = benchlog.read_records(os.path.join(folder, "run.log"), "referral:", ["gain"], count=1)
+        gain = referral[0]["gain"]
+        if gain <= 0:
+            raise benchlog.BenchDataError(f"closed-loop gain {gain} is not positive")
         held = benchlog.read_table(os.path.join(folder, "noise_phi1.txt"), 2)
         amplify = benchlog.read_table(os.path.join(folder, "noise_phi2.txt"), 2)
-        print(f"integrating {len(held)} phase-1 and {len(amplify)} phase-2 points")
+        print(f"integrating {len(held)} phase-1 and {len(amplify)} phase-2 points, phase 2 through a gain of {gain:.5g}")
         held_power, low, high = integrate(held)
         amplify_power, low2, high2 = integrate(amplify)
     except benchlog.BenchDataError as error:
         benchlog.fail(str(error))
     if abs(low2 / low - 1) > 1e-6 or abs(high2 / high - 1) > 1e-6:
         benchlog.fail("the two spectra cover different bands")
-    amplify_input = amplify_power / GAIN ** 2
+    amplify_input = amplify_power / gain ** 2
     print(f"band_low_hz = {low:.4g}")
     print(f"band_high_hz = {high:.4g}")
     print(f"phi1_uvrms = {1e6 * math.sqrt(held_power):.2f}")

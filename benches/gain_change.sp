@@ -15,18 +15,17 @@ Vdvdd dvdd 0 {dvdd}
 Vcycle0 cycle0 0 {tcycle0}
 
 * Phases, scaled to the digital supply
-* In reset phi1, phi1a and phi2a are held high and phi2h low, while phi2 runs on a count of its own
-* that the first sample restarts.
+* In reset phi1, phi1a and phi2a are held high and phi2h low, while phi2 keeps running at the
+* sample rate.
 Vunitreset unitreset 0 dc 1 pwl(0 1 {tcycle0} 1 {tcycle0 + 0.1n} 0)
-Vunit2reset unit2reset 0 dc 0 pulse(0 1 531.57n 0.1n 0.1n 437.4n 1u)
 Vunit1 unit1 0 dc 1 pulse(0 1 {tcycle0} 0.1n 0.1n 437.4n 1u)
 Vunit1a unit1a 0 dc 1 pulse(0 1 {tcycle0} 0.1n 0.1n 374.9n 1u)
-Vunit2 unit2 0 dc 0 pulse(0 1 {tcycle0 + 500n} 0.1n 0.1n 437.4n 1u)
+Vunit2 unit2 0 dc 0 pulse(0 1 {tcycle0 + 500n - 1u * floor((tcycle0 + 500n) / 1u)} 0.1n 0.1n 437.4n 1u)
 Vunit2a unit2a 0 dc 0 pulse(0 1 {tcycle0 + 500n} 0.1n 0.1n 374.9n 1u)
 Vunit2h unit2h 0 dc 0 pulse(0 1 {tcycle0 + 500n} 0.1n 0.1n 499.9n 1u)
 Bphi1 phi1 0 v = max(v(unit1), v(unitreset)) * v(dvdd)
 Bphi1a phi1a 0 v = max(v(unit1a), v(unitreset)) * v(dvdd)
-Bphi2 phi2 0 v = (v(unit2) * (1 - v(unitreset)) + v(unit2reset) * v(unitreset)) * v(dvdd)
+Bphi2 phi2 0 v = v(unit2) * v(dvdd)
 Bphi2a phi2a 0 v = max(v(unit2a), v(unitreset)) * v(dvdd)
 Bphi2h phi2h 0 v = v(unit2h) * (1 - v(unitreset)) * v(dvdd)
 

@@ -1,4 +1,5 @@
 * Howcap supply rejection bench
+.param gain=4
 .param treset=250n
 .include benches/core.inc
 

@@ -3,7 +3,7 @@
 .param treset=2u
 .include build/cells/core.spice
 
-Xdut avdd 0 dvdd 0 inp inn ibias outp outn phi1 phi1a phi2 phi2a phi2h xp xn vcmfb core
+Xdut avdd 0 dvdd 0 inp inn ibias outp outn phi1 phi1a phi2 phi2a phi2h xp xn vcmfb 0 0 core
 
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}

@@ -1,4 +1,5 @@
 * Howcap sine bench
+.param gain=4
 .param treset=250n
 .include benches/stage.inc
 

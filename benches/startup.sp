@@ -1,4 +1,5 @@
 * Howcap start-up bench
+.param gain=4
 .param treset=3.25u
 .include benches/stage.inc
 

@@ -1,4 +1,5 @@
 * Howcap closed-loop settling time constant
+.param gain=4
 .param treset=250n
 .include benches/core.inc
 

@@ -1,5 +1,6 @@
 * Howcap differential loop gain plot bench
 .param loopsign=-1
+.param gain=4
 .include benches/loop.inc
 
 .control

@@ -1,4 +1,5 @@
 * Howcap input current in reset
+.param gain=4
 .param treset=2.25u
 .param vdm=0
 .include benches/stage.inc

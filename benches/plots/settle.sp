@@ -1,4 +1,5 @@
 * Howcap settling plot bench
+.param gain=4
 .param treset=2.25u
 .include benches/stage.inc
 

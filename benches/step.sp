@@ -6,10 +6,12 @@
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 
-* -0.15 V differential for sample 1, +0.15 V for sample 2, -0.15 V for sample 3
+* -0.6/gain V differential for sample 1, +0.6/gain V for sample 2, -0.6/gain V for sample 3
 * Each step falls inside phase 1, so phase 2 moves the output by 1.2 V.
-Vsp sp 0 pwl(0 0.825 1.48u 0.825 1.481u 0.975 2.48u 0.975 2.481u 0.825)
-Vsn sn 0 pwl(0 0.975 1.48u 0.975 1.481u 0.825 2.48u 0.825 2.481u 0.975)
+Vsp sp 0 pwl(0 {0.9 - 0.3/gain} 1.48u {0.9 - 0.3/gain} 1.481u {0.9 + 0.3/gain} 2.48u {0.9 + 0.3/gain}
++ 2.481u {0.9 - 0.3/gain})
+Vsn sn 0 pwl(0 {0.9 + 0.3/gain} 1.48u {0.9 + 0.3/gain} 1.481u {0.9 - 0.3/gain} 2.48u {0.9 - 0.3/gain}
++ 2.481u {0.9 + 0.3/gain})
 
 .options reltol=1e-4 method=gear
 

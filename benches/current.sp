@@ -21,12 +21,18 @@ let stop = -1
 meas tran start when v(sample)=v(half) fall=2 td=300n
 meas tran stop when v(sample)=v(half) fall=6 td=300n
 if start > 0 and stop > start
+  let analog = 1e3
+  let digital = 1e3
   meas tran analog avg i(vavdd) from=$&start to=$&stop
   meas tran digital avg i(vdvdd) from=$&start to=$&stop
-  let analog_ma = -analog * 1000
-  let digital_ma = -digital * 1000
-  echo "avdd_ma = $&analog_ma"
-  echo "dvdd_ma = $&digital_ma"
+  if analog < 1e2 and digital < 1e2
+    let analog_ma = -analog * 1000
+    let digital_ma = -digital * 1000
+    echo "avdd_ma = $&analog_ma"
+    echo "dvdd_ma = $&digital_ma"
+  else
+    echo "supply currents not averaged"
+  end
 else
   echo "strobes 2 and 6 not found"
 end

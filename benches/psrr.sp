@@ -22,12 +22,20 @@ let vdiff = v(outp) - v(outn)
 let vsupply = v(avdd)
 
 * Record samples 5 to 14 at their strobes, one ripple period
+* Each measure starts from an impossible value, because a failed meas keeps the old one, and a
+* strobe that is not read leaves its record out, so that the DFT script fails.
 let index = 5
 while index <= 14
   let strobe = 1.1884e-6 + (index - 1) * 1e-6
+  let vout = -1e3
+  let supply = -1e3
   meas tran vout find vdiff at=$&strobe
   meas tran supply find vsupply at=$&strobe
-  echo "sample: index=$&index time=$&strobe vout=$&vout avdd=$&supply"
+  if vout > -1e2 and supply > -1e2
+    echo "sample: index=$&index time=$&strobe vout=$&vout avdd=$&supply"
+  else
+    echo "strobe $&index not read"
+  end
   let index = index + 1
 end
 .endc

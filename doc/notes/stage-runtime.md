@@ -21,3 +21,14 @@ Each attempt ran the sine bench at tt on a copy of the deck beside an unchanged 
 ## Result
 
 None of the three gives a deck that keeps its figures and meets the budget, so the row stays on the pending list with its best figure, 647 s for the sine bench (attempt 1), which saves too little to be worth the change. The CI run of commit 8ca1be2 took 22.5 minutes on 8 cores, inside its 30-minute aim, because the benches run in parallel, but it used 158 CPU-minutes against the 150 that the run-time budget allows. A second run, on commit 46b6fe8, took 19.9 minutes and 138 CPU-minutes.
+
+## Gain and settle on the analog core
+
+The gain and settle benches now run the analog core with pulse phases into the
+real phase drivers, as the offset and psrr benches do, and read the strobes at
+the core fixture's known times. With `signoff sim` on one thread, two runs at a
+time on the shared machine, the gain bench (11 samples after a 2.25 us reset)
+took 24 to 31 s on the core before the mode switches were added and 39 to 60 s
+after, and the settle bench (7 samples) 19 to 41 s, against 290 and 286 s on the
+whole stage in the CI run of commit 8ca1be2. The whole stage with the clock
+generator now runs only the sine, start-up and current benches.

@@ -123,6 +123,11 @@ set cmfb_2 = "$&cmfb_2"
 set common_2 = "$&common_2"
 delete all
 
+* Start the operating points afresh
+* At ff_hot an operating point that began from the end of the transient missed gmin and source
+* stepping and fell back on a false point with both outputs near avdd.
+reset
+
 * Make the source resistors noisy, since the fixture leaves them silent for the other benches
 alter rsourcep noisy=1
 alter rsourcen noisy=1

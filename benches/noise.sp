@@ -30,6 +30,15 @@ Bcmfb cmfbdc 0 v = v(xdut.vcmb) + (v(outp) + v(outn)) / 2 - (v(inp) + v(inn)) / 
 Scmfb cmfbdc cmfbsw dcpath 0 dcpath_switch
 Lcmfb cmfbsw vcmfb 1e9
 
+* DC-only paths for P, closed only in the operating points in which P floats
+Vpdcpath pdcpath 0 dc 0
+Vppdc ppdc 0 dc 0.7
+Vpndc pndc 0 dc 0.7
+Spp ppdc ppsw pdcpath 0 dcpath_switch
+Spn pndc pnsw pdcpath 0 dcpath_switch
+Lpp ppsw xdut.pp 1e9
+Lpn pnsw xdut.pn 1e9
+
 * Probe currents into X for its capacitance, off except in the AC runs
 Iprobep 0 xp dc 0 ac 0
 Iproben xn 0 dc 0 ac 0
@@ -45,7 +54,7 @@ Bcharge charge 0 v = v(weightx) * (v(xp) - v(xn)) - (v(xdut.rp) - v(xdut.rn)) - 
 .control
 set num_threads=1
 let nominal = @vgain[dc]
-save v(xp) v(xn) v(outp) v(outn) v(vcmfb)
+save v(xp) v(xn) v(outp) v(outn) v(vcmfb) v(xdut.pp) v(xdut.pn)
 tran 0.5n 8.22u 0 2n
 
 * Read the eighth sample before phi1a opens, in cycle 6 with P open, and at the strobe
@@ -65,6 +74,10 @@ let xn_2 = -1e3
 let outp_2 = -1e3
 let outn_2 = -1e3
 let cmfb_2 = -1e3
+let pp_1 = -1e3
+let pn_1 = -1e3
+let pp_2 = -1e3
+let pn_2 = -1e3
 meas tran xp_0 find v(xp) at=7.650u
 meas tran xn_0 find v(xn) at=7.650u
 meas tran outp_0 find v(outp) at=7.650u
@@ -80,7 +93,11 @@ meas tran xn_2 find v(xn) at=8.1878u
 meas tran outp_2 find v(outp) at=8.1878u
 meas tran outn_2 find v(outn) at=8.1878u
 meas tran cmfb_2 find v(vcmfb) at=8.1878u
-let read = vector(15)
+meas tran pp_1 find v(xdut.pp) at=7.680u
+meas tran pn_1 find v(xdut.pn) at=7.680u
+meas tran pp_2 find v(xdut.pp) at=8.1878u
+meas tran pn_2 find v(xdut.pn) at=8.1878u
+let read = vector(19)
 let read[0] = xp_0
 let read[1] = xn_0
 let read[2] = outp_0
@@ -96,6 +113,10 @@ let read[11] = xn_2
 let read[12] = outp_2
 let read[13] = outn_2
 let read[14] = cmfb_2
+let read[15] = pp_1
+let read[16] = pn_1
+let read[17] = pp_2
+let read[18] = pn_2
 if vecmin(read) < -1e2
   echo "transient states not read"
   quit 1
@@ -121,12 +142,16 @@ set outp_2 = "$&outp_2"
 set outn_2 = "$&outn_2"
 set cmfb_2 = "$&cmfb_2"
 set common_2 = "$&common_2"
+set pp_1 = "$&pp_1"
+set pn_1 = "$&pn_1"
+set pp_2 = "$&pp_2"
+set pn_2 = "$&pn_2"
 delete all
 
-* Start the operating points afresh
-* At ff_hot an operating point that began from the end of the transient missed gmin and source
-* stepping and fell back on a false point with both outputs near avdd.
-reset
+
+* Shunt every node to ground with 1e11 Ohm, because at ff_hot the operating points of the
+* noise states otherwise missed gmin and source stepping and fell back on false points
+option rshunt=1e11
 
 * Make the source resistors noisy, since the fixture leaves them silent for the other benches
 alter rsourcep noisy=1
@@ -139,6 +164,9 @@ alter vunit2 dc = 1
 alter vunit2a dc = 0
 alter vunit2h dc = 1
 alter vxcm dc = $common_2
+alter vpdcpath dc = 1
+alter vppdc dc = $pp_2
+alter vpndc dc = $pn_2
 op
 let deviation = vector(5)
 let deviation[0] = abs(v(xp) - $xp_2)
@@ -172,6 +200,8 @@ alter vunit1 dc = 1
 alter vunit2 dc = 0
 alter vunit2h dc = 0
 alter vxcm dc = $common_1
+alter vppdc dc = $pp_1
+alter vpndc dc = $pn_1
 ac lin 1 1meg 1meg
 let total_cap = 2 / (2 * pi * 1e6 * mag(v(xp) - v(xn)))
 let closed_loop = $closed_loop
@@ -203,6 +233,8 @@ alter vunit1 dc = 0
 alter vunit2 dc = 1
 alter vunit2h dc = 1
 alter vxcm dc = $common_2
+alter vppdc dc = $pp_2
+alter vpndc dc = $pn_2
 noise v(outp, outn) vsp dec 20 1k 10G
 setplot previous
 wrdata noise_phi2.txt onoise_spectrum
@@ -214,6 +246,7 @@ alter vunit2 dc = 0
 alter vunit2a dc = 0
 alter vunit2h dc = 0
 alter vxcm dc = $common_0
+alter vpdcpath dc = 0
 op
 let deviation = vector(5)
 let deviation[0] = abs(v(xp) - $xp_0)

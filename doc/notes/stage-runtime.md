@@ -32,3 +32,9 @@ took 24 to 31 s on the core before the mode switches were added and 39 to 60 s
 after, and the settle bench (7 samples) 19 to 41 s, against 290 and 286 s on the
 whole stage in the CI run of commit 8ca1be2. The whole stage with the clock
 generator now runs only the sine, start-up and current benches.
+
+With the clock generator that carries the gain register (53 kit cells) and the
+new reset, the whole-stage benches took, with `signoff sim` at two or three runs
+at a time on the shared machine: sine 1551 s at tt and 1636 s at ss_cold, start-up
+1054 s at tt and current 514 s at tt, about twice the times of the CI run of commit
+8ca1be2. The sine bench at ss_hot and ff_hot was not run.

@@ -237,15 +237,15 @@ C {lab_pin.sym} -20 1300 0 0 {name=l201 lab=m8}
 C {lab_pin.sym} 20 1270 0 1 {name=l202 lab=t8p}
 C {lab_pin.sym} 20 1330 0 1 {name=l203 lab=xp}
 C {lab_pin.sym} 20 1300 0 1 {name=l204 lab=avss}
-T {C1b mode gate, W/L 16/0.15 nf 4: 0.6 to 0.9 kOhm at X of 0.5 to 0.87 V (ss_cold),
-so C1b's 2 pF adds at most 1.8 ns, and about 9 fF on X when off} 240 1280 0 0 0.2 0.2 {}
+T {C1b mode gate, TG of n 16/0.15 nf 4 and p 26/0.35 nf 4, both lvt. X reaches 0.9 V in phase 2
+at ss_cold, where an NMOS alone measured 9.9 kOhm, so the PMOS carries the top of the range} 240 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1450 0 0 {name=Mt8p_hold W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad=1.16 as=1.16 pd=8.58 ps=8.58}
 C {lab_pin.sym} -20 1450 0 0 {name=l205 lab=h8}
 C {lab_pin.sym} 20 1420 0 1 {name=l206 lab=t8p}
 C {lab_pin.sym} 20 1480 0 1 {name=l207 lab=vicm}
 C {lab_pin.sym} 20 1450 0 1 {name=l208 lab=avss}
-T {W/L 4/0.15: holds the idle top plate on vicm, 7 ns with 2 pF} 240 1430 0 0 0.2 0.2 {}
+T {W/L 4/0.15, as the P switch to vicm: holds the idle top plate on vicm} 240 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=Mr8p_vicm W=10 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad=1.45 as=2.9 pd=10.58 ps=21.16}
 C {lab_pin.sym} -20 1600 0 0 {name=l209 lab=v8}
@@ -272,8 +272,8 @@ C {lab_pin.sym} -20 1900 0 0 {name=l221 lab=m2}
 C {lab_pin.sym} 20 1870 0 1 {name=l222 lab=t2p}
 C {lab_pin.sym} 20 1930 0 1 {name=l223 lab=xp}
 C {lab_pin.sym} 20 1900 0 1 {name=l224 lab=avss}
-T {C2b mode gate, W/L 8/0.15 nf 2: at most 1.8 kOhm (ss_cold), 0.9 ns with 0.5 pF,
-half the C1b gate to keep its load on X small} 240 1880 0 0 0.2 0.2 {}
+T {C2b mode gate, TG of n 8/0.15 nf 2 and p 13/0.35 nf 2: half the C1b gate,
+because C2b has a quarter of C1b's capacitance and every gate loads X} 240 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2050 0 0 {name=Mt2p_hold W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad=1.16 as=1.16 pd=8.58 ps=8.58}
 C {lab_pin.sym} -20 2050 0 0 {name=l225 lab=h2}
@@ -311,7 +311,8 @@ C {lab_pin.sym} -20 2700 0 0 {name=l243 lab=m2}
 C {lab_pin.sym} 20 2670 0 1 {name=l244 lab=compp}
 C {lab_pin.sym} 20 2730 0 1 {name=l245 lab=avss}
 C {lab_pin.sym} 20 2700 0 1 {name=l246 lab=avss}
-T {W/L 10/0.15 nf 2: about 0.2 kOhm, a zero near 700 MHz with 1.1 pF} 240 2680 0 0 0.2 0.2 {}
+T {W/L 10/0.15 nf 2 with its source on avss: below the vicm switches'
+0.22 kOhm at tt, so its zero with 1.1 pF lies far above the crossover} 240 2680 0 0 0.2 0.2 {}
 T {Gain modes, side n} 1100 1200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1300 0 0 {name=Mt8n_x W=16 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad=2.32 as=3.48 pd=17.16 ps=25.74}
@@ -471,3 +472,33 @@ C {lab_pin.sym} -60 4330 0 0 {name=l338 lab=phi1a}
 C {lab_pin.sym} -60 4370 0 0 {name=l339 lab=phi2a}
 C {lab_pin.sym} 60 4350 0 1 {name=l340 lab=shortb}
 T {phi1a and phi2a are high together in reset alone} 120 4330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 1300 0 0 {name=Mt8p_x_p W=26 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=3.77 as=5.655 pd=27.16 ps=40.74}
+C {lab_pin.sym} 120 1300 0 0 {name=l601 lab=m8b}
+C {lab_pin.sym} 160 1270 0 1 {name=l602 lab=xp}
+C {lab_pin.sym} 160 1330 0 1 {name=l603 lab=t8p}
+C {lab_pin.sym} 160 1300 0 1 {name=l604 lab=avdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 1900 0 0 {name=Mt2p_x_p W=13 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=1.885 as=3.77 pd=13.58 ps=27.16}
+C {lab_pin.sym} 120 1900 0 0 {name=l605 lab=m2b}
+C {lab_pin.sym} 160 1870 0 1 {name=l606 lab=xp}
+C {lab_pin.sym} 160 1930 0 1 {name=l607 lab=t2p}
+C {lab_pin.sym} 160 1900 0 1 {name=l608 lab=avdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 1300 0 0 {name=Mt8n_x_p W=26 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=3.77 as=5.655 pd=27.16 ps=40.74}
+C {lab_pin.sym} 1320 1300 0 0 {name=l609 lab=m8b}
+C {lab_pin.sym} 1360 1270 0 1 {name=l610 lab=xn}
+C {lab_pin.sym} 1360 1330 0 1 {name=l611 lab=t8n}
+C {lab_pin.sym} 1360 1300 0 1 {name=l612 lab=avdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 1900 0 0 {name=Mt2n_x_p W=13 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=1.885 as=3.77 pd=13.58 ps=27.16}
+C {lab_pin.sym} 1320 1900 0 0 {name=l613 lab=m2b}
+C {lab_pin.sym} 1360 1870 0 1 {name=l614 lab=xn}
+C {lab_pin.sym} 1360 1930 0 1 {name=l615 lab=t2n}
+C {lab_pin.sym} 1360 1900 0 1 {name=l616 lab=avdd}
+C {sky130_stdcells/inv_1.sym} 600 3400 0 0 {name=x_m8b VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 3400 0 0 {name=l617 lab=m8}
+C {lab_pin.sym} 640 3400 0 1 {name=l618 lab=m8b}
+C {sky130_stdcells/inv_1.sym} 1800 3400 0 0 {name=x_m2b VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1760 3400 0 0 {name=l619 lab=m2}
+C {lab_pin.sym} 1840 3400 0 1 {name=l620 lab=m2b}

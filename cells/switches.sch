@@ -406,8 +406,8 @@ C {lab_pin.sym} 120 3000 0 0 {name=l297 lab=shortb}
 C {lab_pin.sym} 160 2970 0 1 {name=l298 lab=outn}
 C {lab_pin.sym} 160 3030 0 1 {name=l299 lab=outp}
 C {lab_pin.sym} 160 3000 0 1 {name=l300 lab=avdd}
-T {TG n 2/0.15, p 4/0.35 (the least lvt PMOS length), both lvt: a few kOhm across the outputs in reset, so the
-open-loop OTA's offset current moves the output difference by millivolts only} 380 2980 0 0 0.2 0.2 {}
+T {TG n 2/0.15, p 4/0.35 (the least lvt PMOS length), both lvt: ties the outputs together in reset, where
+X sits on vicm and the OTA runs open loop, so its offset cannot drive the outputs apart} 380 2980 0 0 0.2 0.2 {}
 T {Mode and reset drivers on dvdd} -100 3200 0 0 0.4 0.4 {}
 C {sky130_stdcells/inv_1.sym} 0 3300 0 0 {name=x_mode8_inverted VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 3300 0 0 {name=l301 lab=mode8}
@@ -420,7 +420,8 @@ C {sky130_stdcells/nor2_1.sym} 200 3550 0 0 {name=x_h8 VGND=dvss VNB=dvss VPB=dv
 C {lab_pin.sym} 140 3530 0 0 {name=l306 lab=mode8}
 C {lab_pin.sym} 140 3570 0 0 {name=l307 lab=m8}
 C {lab_pin.sym} 260 3550 0 1 {name=l308 lab=h8}
-T {Cross-coupled NOR pair: the mode gate m8 and the hold gate h8
+T {nor2_2 on m8 carries the two NMOS mode gates, nor2_1 on h8 the hold gates.
+Cross-coupled NOR pair: the mode gate m8 and the hold gate h8
 of C1b break before they make} 320 3530 0 0 0.2 0.2 {}
 C {sky130_stdcells/and2_1.sym} 200 3700 0 0 {name=x_s8 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 140 3680 0 0 {name=l309 lab=p2h}
@@ -499,6 +500,8 @@ C {lab_pin.sym} 1360 1900 0 1 {name=l616 lab=avdd}
 C {sky130_stdcells/inv_1.sym} 600 3400 0 0 {name=x_m8b VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 560 3400 0 0 {name=l617 lab=m8}
 C {lab_pin.sym} 640 3400 0 1 {name=l618 lab=m8b}
+T {inv_1 on m8b: the two PMOS mode gates of C1b switch only with the mode} 720 3380 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 1800 3400 0 0 {name=x_m2b VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1760 3400 0 0 {name=l619 lab=m2}
 C {lab_pin.sym} 1840 3400 0 1 {name=l620 lab=m2b}
+T {inv_1 on m2b: as m8b} 1920 3380 0 0 0.2 0.2 {}

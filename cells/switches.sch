@@ -238,7 +238,7 @@ C {lab_pin.sym} 20 1270 0 1 {name=l202 lab=t8p}
 C {lab_pin.sym} 20 1330 0 1 {name=l203 lab=xp}
 C {lab_pin.sym} 20 1300 0 1 {name=l204 lab=avss}
 T {C1b mode gate, TG of n 16/0.15 nf 4 and p 26/0.35 nf 4, both lvt. X reaches 0.9 V in phase 2
-at ss_cold, where an NMOS alone measured 9.9 kOhm, so the PMOS carries the top of the range} 240 1280 0 0 0.2 0.2 {}
+at ss_cold, where an NMOS alone measured 9.9 kOhm. The TG measured at most 0.98 kOhm (ss_cold), 1.97 ns with 2 pF} 240 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1450 0 0 {name=Mt8p_hold W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad=1.16 as=1.16 pd=8.58 ps=8.58}
 C {lab_pin.sym} -20 1450 0 0 {name=l205 lab=h8}
@@ -273,7 +273,7 @@ C {lab_pin.sym} 20 1870 0 1 {name=l222 lab=t2p}
 C {lab_pin.sym} 20 1930 0 1 {name=l223 lab=xp}
 C {lab_pin.sym} 20 1900 0 1 {name=l224 lab=avss}
 T {C2b mode gate, TG of n 8/0.15 nf 2 and p 13/0.35 nf 2: half the C1b gate,
-because C2b has a quarter of C1b's capacitance and every gate loads X} 240 1880 0 0 0.2 0.2 {}
+because C2b has a quarter of C1b's capacitance and every gate loads X. At most 1.98 kOhm (ss_cold), 0.99 ns} 240 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2050 0 0 {name=Mt2p_hold W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad=1.16 as=1.16 pd=8.58 ps=8.58}
 C {lab_pin.sym} -20 2050 0 0 {name=l225 lab=h2}

@@ -1,6 +1,6 @@
 * Howcap gain bench
 .param gain=4
-.param treset=2.25u
+.param treset=5.25u
 .include benches/core.inc
 
 Vavdd avdd 0 {vdd}

@@ -1,5 +1,5 @@
 * Howcap gain change bench
-.param treset=2.25u
+.param treset=5.25u
 .include build/cells/core.spice
 
 Xdut avdd 0 dvdd 0 inp inn ibias outp outn phi1 phi1a phi2 phi2a phi2h xp xn vcmfb mode2 mode8 core

@@ -1,6 +1,6 @@
 * Howcap model fit, gain sequence and step
 .param gain=4
-.param treset=2.25u
+.param treset=5.25u
 .include benches/core.inc
 
 Vavdd avdd 0 {vdd}
@@ -9,12 +9,12 @@ Vdvdd dvdd 0 {dvdd}
 * Inputs in units of 1/gain V, so that every mode sees the same outputs
 * +0.5 for samples 1 to 3, zero for 4 to 6, -0.5 for 7 to 9, then a full-scale step of the output,
 * -0.6 for sample 10, +0.6 for 11 and -0.6 for 12. Each change falls inside phase 1.
-Vsp sp 0 pwl(0 {0.9 + 0.25 / gain} 5.48u {0.9 + 0.25 / gain} 5.481u 0.9 8.48u 0.9 8.481u {0.9 - 0.25 / gain}
-+ 11.48u {0.9 - 0.25 / gain} 11.481u {0.9 - 0.3 / gain} 12.48u {0.9 - 0.3 / gain} 12.481u {0.9 + 0.3 / gain}
-+ 13.48u {0.9 + 0.3 / gain} 13.481u {0.9 - 0.3 / gain})
-Vsn sn 0 pwl(0 {0.9 - 0.25 / gain} 5.48u {0.9 - 0.25 / gain} 5.481u 0.9 8.48u 0.9 8.481u {0.9 + 0.25 / gain}
-+ 11.48u {0.9 + 0.25 / gain} 11.481u {0.9 + 0.3 / gain} 12.48u {0.9 + 0.3 / gain} 12.481u {0.9 - 0.3 / gain}
-+ 13.48u {0.9 - 0.3 / gain} 13.481u {0.9 + 0.3 / gain})
+Vsp sp 0 pwl(0 {0.9 + 0.25 / gain} 8.48u {0.9 + 0.25 / gain} 8.481u 0.9 11.48u 0.9 11.481u {0.9 - 0.25 / gain}
++ 14.48u {0.9 - 0.25 / gain} 14.481u {0.9 - 0.3 / gain} 15.48u {0.9 - 0.3 / gain} 15.481u {0.9 + 0.3 / gain}
++ 16.48u {0.9 + 0.3 / gain} 16.481u {0.9 - 0.3 / gain})
+Vsn sn 0 pwl(0 {0.9 - 0.25 / gain} 8.48u {0.9 - 0.25 / gain} 8.481u 0.9 11.48u 0.9 11.481u {0.9 + 0.25 / gain}
++ 14.48u {0.9 + 0.25 / gain} 14.481u {0.9 + 0.3 / gain} 15.48u {0.9 + 0.3 / gain} 15.481u {0.9 - 0.3 / gain}
++ 16.48u {0.9 - 0.3 / gain} 16.481u {0.9 + 0.3 / gain})
 
 .options reltol=1e-4 method=gear
 
@@ -24,7 +24,7 @@ save v(outp) v(outn) v(sp) v(sn) v(mode2) v(mode8)
 
 * Limit the step to 2 ns
 * Against a 1 ns limit at tt, the time constant moved 0.2% and the held samples less than 0.1 uV.
-tran 0.5n 14.3u 0 2n
+tran 0.5n 17.3u 0 2n
 let vdiff = v(outp) - v(outn)
 let vsource = v(sp) - v(sn)
 
@@ -34,7 +34,7 @@ meas tran mode8_v find v(mode8) at=1u
 echo "modes: mode2=$&mode2_v mode8=$&mode8_v"
 
 * Read every strobe
-let cycle0 = 2.28157e-6
+let cycle0 = 5.28157e-6
 let index = 0
 while index < 12
   let strobe = cycle0 + 906.25e-9 + index * 1e-6

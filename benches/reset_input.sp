@@ -1,6 +1,6 @@
 * Howcap input current in reset
 .param vin=0
-.param treset=2u
+.param treset=5.25u
 .include build/cells/core.spice
 
 Xdut avdd 0 dvdd 0 inp inn ibias outp outn phi1 phi1a phi2 phi2a phi2h xp xn vcmfb 0 0 core

@@ -1,9 +1,9 @@
 * Howcap start-up bench
 .param gain=4
-.param treset=3.25u
+.param treset=6.25u
 .include benches/stage.inc
 
-* Supplies ramp from 0 in 1 us, every node starts at 0, and reset is held 2.25 us beyond the ramp
+* Supplies ramp from 0 in 1 us, every node starts at 0, and reset is held for the minimum reset of 5.25 us beyond the ramp
 Vavdd avdd 0 pwl(0 0 1u {vdd})
 Vdvdd dvdd 0 pwl(0 0 1u {dvdd})
 
@@ -14,7 +14,7 @@ Vsn sn 0 0.825
 .control
 set num_threads=1
 save v(outp) v(outn) v(sample) v(half) v(sp) v(sn)
-tran 0.5n 15.25u 0 2n uic
+tran 0.5n 18.25u 0 2n uic
 let vdiff = v(outp) - v(outn)
 let vcommon = (v(outp) + v(outn)) / 2
 let vsource = v(sp) - v(sn)
@@ -29,7 +29,7 @@ let found = 0
 let last_bad = 0
 while index <= 12
   let strobe = -1
-  meas tran strobe when v(sample)=v(half) fall=$&index td=3.25u
+  meas tran strobe when v(sample)=v(half) fall=$&index td=6.25u
   if strobe < 0
     echo "strobe $&index not found"
     break
@@ -54,7 +54,7 @@ end
 * Count sample periods from power-up to the first strobe of the valid run
 if found = 12 and found >= last_bad + 4
   let first_valid = last_bad + 1
-  meas tran valid_time when v(sample)=v(half) fall=$&first_valid td=3.25u
+  meas tran valid_time when v(sample)=v(half) fall=$&first_valid td=6.25u
   let samples = ceil(valid_time / 1u)
   echo "samples_to_valid = $&samples"
 else

@@ -1,6 +1,6 @@
 * Howcap closed-loop settling time constant
 .param gain=4
-.param treset=250n
+.param treset=5.25u
 .include benches/core.inc
 
 Vavdd avdd 0 {vdd}
@@ -8,23 +8,27 @@ Vdvdd dvdd 0 {dvdd}
 
 * -0.6/gain V differential for sample 1, +0.6/gain V for sample 2, -0.6/gain V for sample 3
 * Each step falls inside phase 1, so phase 2 moves the output by 1.2 V.
-Vsp sp 0 pwl(0 {0.9 - 0.3/gain} 1.48u {0.9 - 0.3/gain} 1.481u {0.9 + 0.3/gain} 2.48u {0.9 + 0.3/gain}
-+ 2.481u {0.9 - 0.3/gain})
-Vsn sn 0 pwl(0 {0.9 + 0.3/gain} 1.48u {0.9 + 0.3/gain} 1.481u {0.9 - 0.3/gain} 2.48u {0.9 - 0.3/gain}
-+ 2.481u {0.9 + 0.3/gain})
+Vsp sp 0 pwl(0 {0.9 - 0.3/gain} {tcycle0 + 1.2u} {0.9 - 0.3/gain} {tcycle0 + 1.201u} {0.9 + 0.3/gain}
++ {tcycle0 + 2.2u} {0.9 + 0.3/gain} {tcycle0 + 2.201u} {0.9 - 0.3/gain})
+Vsn sn 0 pwl(0 {0.9 + 0.3/gain} {tcycle0 + 1.2u} {0.9 + 0.3/gain} {tcycle0 + 1.201u} {0.9 - 0.3/gain}
++ {tcycle0 + 2.2u} {0.9 - 0.3/gain} {tcycle0 + 2.201u} {0.9 + 0.3/gain})
+
+* Timing for the control block
+Vcycle0 cycle0 0 {tcycle0}
 
 .options reltol=1e-4 method=gear
 
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 0.2n 3.3u 0 1n
+let stop = @vcycle0[dc] + 3.05e-6
+tran 0.2n $&stop 0 1n
 let vdiff = v(outp) - v(outn)
 
 * Time the 10% and 1% crossings of the remaining error in phase 2 of samples 2 and 3
 * The error falls by ln(10) time constants between them, which leaves out the slewing
 * at the start of phase 2.
-let cycle0 = 0.28157e-6
+let cycle0 = @vcycle0[dc]
 let tau = vector(2)
 let done = 0
 let index = 0

@@ -31,8 +31,6 @@ pF before the change, nor by C2 (0.501 pF in both).
 
 ## Fix
 
-None yet in the benches, which measure what the core gives. The settling row of
-gains 2 and 8 stays a listed miss in gain 8 until the OTA is sped up in that
-mode (the architecture names a mode bit that adds OTA current), and the gain-4
-time-constant row (at most 35 ns) misses at ss_hot until the slowdown of the
-core is found.
+The benches were right: they measured what the core gave. The slowdown of gain 4
+and the miss of gain 8 had one cause, the idle gain-2 compensation plates, and
+stage-comp-plate-clamp.md gives it with its fix and the runs after it.

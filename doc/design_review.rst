@@ -343,3 +343,128 @@ done about each:
      - None, because the drift is far inside the 30 mV row. Holding R and Q on
        vicm through cycle 7 would cut it to 0.3 mV.
      - Rows ``held_output`` and ``held_output_mismatch``
+
+Review of the finished specification and of the gain modes
+----------------------------------------------------------
+
+The stage that met the whole specification at gain 4 was read once more as
+netlists, layout scripts, extracted netlists and results, bench by bench
+against the rows. The plan was then changed to add gains 2 and 8, a reset
+without input load and shorter benches, and that change was read before it was
+built by a reviewer who had no part in it, against the specification and the
+built stage, by hand and with a linear model of the switched network. The
+findings are recorded in the section "Review of the finished specification" of
+the design review of the Howcap plan and are numbered on from the list above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 8 34 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - Reset loaded the input pins
+     - With phi1 and phi2 both high in reset, the CMFB's switches tied each
+       output to its own input pin, which carried up to 66.7 uA at 0.2 us into
+       reset and 3.3 uA at 2.2 us. The first build of the new reset still gave
+       2.44 uA at tt, because the CMFB's phase-1 drive was phi1 itself.
+     - blocks
+     - In reset the CMFB runs its two phases from the running count, X and P
+       stay on vicm and a reset-only transmission gate shorts outp to outn.
+       The CMFB's phase-1 drive excludes phi2, phi2h and phase 2.
+     - Row ``reset_input_current`` (reset_input bench, zero and full-scale
+       inputs, every corner)
+   * - 32
+     - The noise estimate left out the source and used the wrong phase-2 state
+     - The 5 kOhm sources were noiseless, the phase-2 analysis ran with P on
+       vicm although P floats at the strobe, and X's capacitance was a typed
+       number. The estimate was 10 to 15% low.
+     - should fix
+     - The sources are noisy resistors, P floats in the phase-2 state and X's
+       capacitance is read from an AC run of the netlist.
+     - Rows ``noise`` and ``noise_modes``
+   * - 33
+     - The gain rows held each level for two samples, the specification four
+     - The gain bench read samples 2 and 4 of two-sample holds and the
+       mismatch run held three.
+     - should fix
+     - Every level is held four samples, the gain is taken from the last of
+       each and the over-range case follows them.
+     - Rows ``gain_error``, ``gain_error_modes`` and
+       ``gain_error_mismatch``
+   * - 34
+     - The sine fit would pass a lost 100 ns
+     - The fit accepted any delay from 0 to 100 ns, and 100 ns at full scale
+       is 2% of 1.2 V.
+     - should fix
+     - The fitted delay is a row of its own, at most 50 ns.
+     - Row ``sine_delay``, every corner
+   * - 35
+     - The OTA's supply rejection rests on a tuned strip
+     - xp and xn are contacted on opposite sides of the pair and a stub and a
+       strip balance the fold coupling. The worst seed is 72.7 dB against the
+       70 dB stretch, and any wiring change moves it.
+     - should fix
+     - Not built yet. The OTA's X, bias and pin wiring is to be redrawn
+       symmetric by construction with the other drawn blocks.
+     - Rows ``psrr`` and ``psrr_stretch`` at the worst seed, listed as open
+       in ``signoff/pending``
+   * - 36
+     - Two documents claimed more than their runs
+     - The README called the first sample after reset valid while the
+       20-seed row gives 2 samples, and datasheet tables came from runs before
+       the last OTA layout change.
+     - note
+     - The README and the datasheet give the figures of the CI run that they
+       name.
+     - Reading of the README and the datasheet
+   * - 37
+     - A gain change at the edge that begins cycle 0 races the R and Q
+       hand-over
+     - From gain 8 at +0.6 V to gain 2, C1b would leave X with its phase-2
+       charge while R and Q float, so the first gain-2 sample would be about
+       87 mV off.
+     - blocks
+     - The clock generator registers the pins at the edge that begins cycle 0
+       and changes the mode bits at the edge that begins cycle 2, when X is
+       back on vicm. Mode and hold switches break before they make.
+     - Row ``gain_change`` (six transitions, every corner), the clock
+       generator bench at every cycle, fault ``mode_from_pins``
+   * - 38
+     - A reset that ties the outputs to a bias level of the stage leaves the
+       CMFB at the wrong common mode
+     - With the outputs on vicm (0.5 V at ff_hot) the sense capacitors start
+       0.4 V off and the first three samples are 133, 44 and 15 mV off.
+     - blocks
+     - The reset of finding 31, in which the CMFB keeps running. The minimum
+       reset is 5.25 us, the shortest that gave a valid first sample at every
+       corner (4.25 us) plus one sample period.
+     - Rows ``reset_to_valid``, ``reset_to_valid_mismatch`` and ``startup``
+   * - 39
+     - Gain 2 loses its margin in the light-load loop states
+     - In gain 2 the feedback factor at the light-load crossover is about
+       0.62, and cycle 15 and the state after the strobe fall to about 40
+       degrees. Without compensation gain 8 would fall to 38 degrees.
+     - blocks
+     - Gain 2 adds 1.1 pF on each output through a mode2 switch, and gain 8
+       keeps the gain-4 compensation. Without the added capacitance the loop
+       fixture gave 45.7 degrees in gain 2.
+     - Every loop row in gains 2 and 8, every corner
+   * - 40
+     - The per-mode budgets did not add up
+     - Gain 8 needs at least 94 dB of OTA gain and a time constant of at most
+       49 ns, and gain 2's fixed noise is about 91 uV.
+     - blocks
+     - Gain 8's settling was run on the present OTA before any speed-up and
+       missed at three corners. The cause was not the OTA but the idle gain-2
+       compensation plates, which the off switch clamped below avss in gains
+       4 and 8; with each plate tied to its output outside gain 2, gain 8
+       settles to 0.074% at ss_hot (settle bench, analog core, OTA and CMFB
+       extracted), so no speed-up was built and gain 8 keeps gain 4's
+       compensation. Noise in gain 2 is 122 to 127 uV at 125 C.
+     - Rows ``settling_modes`` and ``noise_modes``, every corner; the notes
+       on the compensation plates and on gain 8's settling

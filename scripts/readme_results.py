@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""Results table of the last sign-off run, for the README and the datasheet."""
+"""Results tables of the last sign-off run, for the README and the datasheet."""
 import argparse
+import csv
 import glob
 import hashlib
+import io
 import json
+import math
 import os
 import subprocess
 import sys
@@ -13,8 +16,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join("signoff", "howcap.toml")
 BEGIN = "<!-- results begin -->"
 END = "<!-- results end -->"
-TARGETS = ["README.md", os.path.join("doc", "datasheet.md")]
+DATASHEET = os.path.join("doc", "datasheet.md")
+TARGETS = ["README.md", DATASHEET]
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+MODES_BEGIN = "<!-- modes begin -->"
+MODES_END = "<!-- modes end -->"
+MODES_HEADER = "| Row | Limit | Unit | Gain 2 | Gain 4 | Gain 8 |"
+VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+GAINS = [2.0, 4.0, 8.0]
 TRACKED = ["benches", "cells", "layout", "rtl", "scripts", "signoff", "tests/faults"]
 
 # Rows whose figure comes from no ngspice bench of the stage
@@ -215,10 +224,140 @@ def results_block(checkout):
     return "\n".join(lines) + "\n", commit
 
 
-def replace_block(path, text, block):
-    start, stop = text.find(BEGIN), text.find(END)
+def limit_text(spec):
+    """Write a row's limits as signoff does in table.md."""
+    bars = (("least", spec.get("min")), ("most", spec.get("max")))
+    return ", ".join(f"at {word} {bar:.7g}" for word, bar in bars if bar is not None) or "no limit"
+
+
+def margin(spec, value):
+    bars = ((1, spec.get("min")), (-1, spec.get("max")))
+    return min(sign * (value - bar) for sign, bar in bars if bar is not None)
+
+
+def mode_pairs(checkout):
+    """Pair each _modes row of the configuration with its row at gain 4."""
+    specs = load_config(checkout, CONFIG)
+    by_name = {spec.get("name"): spec for spec in specs}
+    pairs = []
+    for spec in specs:
+        name = spec.get("name", "")
+        if not name.endswith("_modes"):
+            continue
+        base = by_name.get(name.removesuffix("_modes"))
+        if base is None:
+            raise ResultsError(f"{CONFIG} has the row {name} but no row {name.removesuffix('_modes')}")
+        for key in ("min", "max", "unit"):
+            if base.get(key) != spec.get(key):
+                raise ResultsError(f"the rows {base['name']} and {name} differ in {key}, so one Limit cannot serve both")
+        if base.get("min") is None and base.get("max") is None:
+            raise ResultsError(f"the row {base['name']} has no limit, so its worst figure is undefined")
+        pairs.append((base, spec))
+    if not pairs:
+        raise ResultsError(f"{CONFIG} has no _modes rows")
+    return pairs
+
+
+def read_where(text):
+    """Split a point such as 'ss_cold gain=8.0 temp=125' into its corner and its gain, or return None."""
+    corner, *changes = text.split() or [""]
+    if not corner or "=" in corner:
+        return None
+    settings = {}
+    for change in changes:
+        name, equals, value = change.partition("=")
+        if not (name and equals and value):
+            return None
+        settings[name] = value
+    if "gain" not in settings:
+        return corner, None
+    try:
+        return corner, float(settings["gain"])
+    except ValueError:
+        return None
+
+
+def read_values(path, pairs):
+    """Collect the (value, corner) figures of every paired row at each gain."""
+    try:
+        table = list(csv.reader(io.StringIO(read_text(path), newline="")))
+    except csv.Error as error:
+        raise ResultsError(f"values.csv: {error}") from None
+    if not table:
+        raise ResultsError("values.csv is empty")
+    header = table[0]
+    missing = [name for name in VALUES_COLUMNS if name not in header]
+    if missing:
+        raise ResultsError(f"values.csv has no column {', '.join(missing)}")
+    column = {name: header.index(name) for name in VALUES_COLUMNS}
+    units = {spec["name"]: spec.get("unit", "") for pair in pairs for spec in pair}
+    bases = {base["name"] for base, _ in pairs}
+    figures = {}
+
+    # Read only the paired rows, because mismatch rows name their points otherwise
+    for number, fields in enumerate(table[1:], 2):
+        if len(fields) != len(header):
+            raise ResultsError(f"values.csv line {number} has {len(fields)} fields, expected {len(header)}")
+        row = fields[column["row"]]
+        if row not in units:
+            continue
+        point = read_where(fields[column["where"]])
+        if point is None:
+            raise ResultsError(f"values.csv line {number}: cannot read the point '{fields[column['where']]}'")
+        corner, gain = point
+        if row in bases:
+            gain = 4.0 if gain is None else gain
+            allowed = [4.0]
+        else:
+            allowed = [2.0, 8.0]
+        if gain not in allowed:
+            raise ResultsError(f"values.csv line {number}: {row} at gain {gain:g}, expected gain "
+                               + " or ".join(f"{value:g}" for value in allowed))
+        text = fields[column["value"]]
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ResultsError(f"values.csv line {number}: the value '{text}' is no finite number")
+        if fields[column["unit"]] != units[row]:
+            raise ResultsError(f"values.csv line {number}: unit '{fields[column['unit']]}', "
+                               f"but {CONFIG} gives {row} in '{units[row]}'")
+        figures.setdefault((row, gain), []).append((value, corner))
+    return figures
+
+
+def modes_block(checkout, commit):
+    pairs = mode_pairs(checkout)
+    path = os.path.join(checkout, "build", "signoff", "howcap", "spec", "values.csv")
+    figures = read_values(path, pairs)
+    lines = [
+        MODES_BEGIN,
+        f"The figures of gains 2, 4 and 8 come from `values.csv` of the run on commit {commit}, and each "
+        "cell is the worst figure over the corners, with its corner in brackets.",
+        "",
+        MODES_HEADER,
+        "|---|---|---|---|---|---|",
+    ]
+    for base, modes in pairs:
+        cells = [base.get("about", base["name"]).replace("|", r"\|"), limit_text(base), base.get("unit", "")]
+        for gain in GAINS:
+            row = base if gain == 4.0 else modes
+            found = figures.get((row["name"], gain))
+            if not found:
+                raise ResultsError(f"values.csv has no line of {row['name']} at gain {gain:g}")
+
+            # Keep the first of equal figures, so the corner follows the file's order
+            value, corner = min(found, key=lambda figure: margin(base, figure[0]))
+            cells.append(f"{value:.5g} ({corner})")
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def replace_block(path, text, block, markers=(BEGIN, END), name="results"):
+    start, stop = text.find(markers[0]), text.find(markers[1])
     if start < 0 or stop < start:
-        raise ResultsError(f"{path} has no results markers")
+        raise ResultsError(f"{path} has no {name} markers")
     return text[:start] + block + text[stop:]
 
 
@@ -230,14 +369,18 @@ def main():
     try:
         print(f"reading the run in {arguments.run}")
         block, commit = results_block(arguments.run)
+        modes = modes_block(arguments.run, commit)
         updates = {}
         for target in TARGETS:
             path = os.path.join(arguments.into, target)
-            updates[path] = replace_block(path, read_text(path), block)
-        for path, text in updates.items():
+            text = replace_block(path, read_text(path), block)
+            if target == DATASHEET:
+                text = replace_block(path, text, modes, (MODES_BEGIN, MODES_END), "modes")
+            updates[path] = text, "results and modes" if target == DATASHEET else "results"
+        for path, (text, written) in updates.items():
             with open(path, "w", encoding="utf-8") as handle:
                 handle.write(text)
-            print(f"{path}: results of commit {commit}")
+            print(f"{path}: {written} of commit {commit}")
     except ResultsError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -16,12 +16,21 @@ GIT_ENVIRONMENT = {"GIT_AUTHOR_NAME": "test", "GIT_AUTHOR_EMAIL": "test@invalid"
 
 EXTRACTED = "Extracted layout (ota, cmfb), schematic (bias, switches) and sky130_fd_sc_hd cells"
 SCHEMATIC = "Schematic (switches, caparray)"
+LOOP = "Extracted layout (ota, cmfb) and schematic (bias)"
+GAIN_ERROR = "Gain error from +-0.125 V DC inputs, no trim"
+PHASE_MARGIN = "Differential loop phase margin, phase-2 feedback network"
 
 
 def copy(name, checkout, path):
     target = os.path.join(checkout, path)
     os.makedirs(os.path.dirname(target), exist_ok=True)
     shutil.copy(os.path.join(CASES, name), target)
+
+
+def append(name, checkout, path):
+    with open(os.path.join(CASES, name), encoding="utf-8") as source:
+        with open(os.path.join(checkout, path), "a", encoding="utf-8") as target:
+            target.write(source.read())
 
 
 def digest(checkout, path):
@@ -37,13 +46,19 @@ class ResultsTest(unittest.TestCase):
         for name, path in [("howcap.toml", "signoff/howcap.toml"),
                            ("howcap.limits.toml", "signoff/howcap.limits.toml"),
                            ("gain.sp", "benches/gain.sp"), ("switches.sp", "benches/switches.sp"),
-                           ("README.md", "README.md"), ("datasheet.md", "doc/datasheet.md"),
-                           ("table.md", f"{spec}/table.md"),
+                           ("loop_dm.sp", "benches/loop_dm.sp"),
+                           ("README.md", "README.md"), ("modes.datasheet.md", "doc/datasheet.md"),
+                           ("table.md", f"{spec}/table.md"), ("values.csv", f"{spec}/values.csv"),
                            ("gain.cells.spice", f"{spec}/gain/tt/cells.spice"),
                            ("gain.cells.spice", f"{spec}/gain/ss_hot/cells.spice"),
+                           ("loop_dm.cells.spice", f"{spec}/loop_dm/tt/cells.spice"),
                            ("switches.cells.spice", f"{spec}/switches/tt/cells.spice"),
                            ("switches.sp", "build/cells/switches.spice")]:
             copy(name, self.checkout, path)
+
+        # Add the rows of gains 2 and 8 and their rows at gain 4
+        append("modes.toml", self.checkout, "signoff/howcap.toml")
+        append("modes.table.md", self.checkout, f"{spec}/table.md")
         with open(os.path.join(self.checkout, ".gitignore"), "w", encoding="utf-8") as handle:
             handle.write("build/\n")
         self.git("init", "-q")
@@ -94,12 +109,18 @@ class ResultsTest(unittest.TestCase):
                 found[cells[0]] = cells[8]
         return found
 
+    def modes(self):
+        """Return the lines of the datasheet's modes block."""
+        text = self.read("doc/datasheet.md")
+        start, stop = text.index("<!-- modes begin -->"), text.index("<!-- modes end -->")
+        return text[start:stop].splitlines()[1:]
+
     def assertFails(self, message):
-        before = self.read("README.md")
+        before = [self.read("README.md"), self.read("doc/datasheet.md")]
         result = self.run_script()
         self.assertNotEqual(result.returncode, 0, result.stdout)
         self.assertIn(message, result.stderr)
-        self.assertEqual(self.read("README.md"), before)
+        self.assertEqual([self.read("README.md"), self.read("doc/datasheet.md")], before)
 
     def test_sources_and_run(self):
         print("results: each row's source, the commit and the verdict")
@@ -111,12 +132,15 @@ class ResultsTest(unittest.TestCase):
             self.assertIn("`signoff run signoff/howcap.toml`", text)
             self.assertNotIn("CI run", text)
             self.assertEqual(self.sources(path), {
-                "Gain error from +-0.125 V DC inputs, no trim": EXTRACTED,
+                GAIN_ERROR: EXTRACTED,
                 "Model against transistors, differential output, 32-step ramp":
                     "Model, fitted from and compared with the analog core (OTA and CMFB extracted)",
                 "Icarus reset test, outputs unknown after reset": "Logic simulation",
                 "Clock generator routed by the stock flow, violations": "Stock flow",
                 "Worst on-resistance of the input and Q switches": SCHEMATIC,
+                PHASE_MARGIN: LOOP,
+                "Gain error from plus and minus 0.5/gain V DC inputs, gains 2 and 8, no trim": EXTRACTED,
+                "Differential loop phase margin, phase-2 feedback network, gains 2 and 8": LOOP,
             })
         readme = self.read("README.md")
         self.assertTrue(readme.startswith("# Test stage\n\nText before.\n\n<!-- results begin -->\nThese figures "))
@@ -136,7 +160,7 @@ class ResultsTest(unittest.TestCase):
         sources = self.sources("doc/datasheet.md")
         self.assertEqual(list(sources)[0], "Worst on-resistance of the input and Q switches")
         self.assertEqual(sources["Worst on-resistance of the input and Q switches"], SCHEMATIC)
-        self.assertEqual(sources["Gain error from +-0.125 V DC inputs, no trim"], EXTRACTED)
+        self.assertEqual(sources[GAIN_ERROR], EXTRACTED)
 
     def test_ci_run_is_named(self):
         print("results: a CI log names the CI run")
@@ -167,7 +191,7 @@ class ResultsTest(unittest.TestCase):
         with open(os.path.join(self.checkout, "build/signoff/howcap/spec/table.md"), "w",
                   encoding="utf-8") as handle:
             handle.writelines(lines[:-1])
-        self.assertFails("table.md has 4 rows")
+        self.assertFails("table.md has 7 rows")
 
     def test_missing_cells_fails(self):
         print("results: a measured row whose bench left no cells.spice")
@@ -206,6 +230,49 @@ class ResultsTest(unittest.TestCase):
         self.edit("doc/datasheet.md", "<!-- results end -->\n", "")
         self.assertFails("has no results markers")
         self.assertNotIn("From", self.read("README.md"))
+
+    def test_modes_table(self):
+        print("modes: the worst figure and its corner at each gain, in either order of the lines")
+        result = self.run_script()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(self.modes(), [
+            f"The figures of gains 2, 4 and 8 come from `values.csv` of the run on commit {self.commit}, "
+            "and each cell is the worst figure over the corners, with its corner in brackets.",
+            "",
+            "| Row | Limit | Unit | Gain 2 | Gain 4 | Gain 8 |",
+            "|---|---|---|---|---|---|",
+            f"| {GAIN_ERROR} | at most 0.5 | % | 0.0741 (ss_hot) | 0.0006 (ss_hot) | 0.31255 (ff_hot) |",
+            f"| {PHASE_MARGIN} | at least 60 | deg | 97.25 (ss_cold) | 106.43 (ss_cold) | 123.78 (ss_cold) |",
+        ])
+        self.assertTrue(self.read("doc/datasheet.md").endswith("<!-- modes end -->\n\n## Area\n"))
+        self.assertNotIn("Gain 2", self.read("README.md"))
+
+    def test_modes_gain_without_line_fails(self):
+        print("modes: a gain with no line")
+        for corner in ["ss_cold gain=8.0,123.78", "ff_hot gain=8.0 temp=125,131.9"]:
+            self.edit("build/signoff/howcap/spec/values.csv", f"phase_margin_dm_modes,{corner},deg,schematic\n", "")
+        self.assertFails("no line of phase_margin_dm_modes at gain 8")
+
+    def test_garbled_values_fail(self):
+        print("modes: a garbled line of values.csv")
+        values = "build/signoff/howcap/spec/values.csv"
+        for old, new, message in [("tt gain=2.0,118.5,deg,", "tt gain=2.0,118.5,deg", "has 4 fields"),
+                                  ("tt gain=2.0,118.5", "tt gain 2.0,118.5", "cannot read the point"),
+                                  ("tt gain=2.0,118.5", "tt gain=2.0,n/a", "no finite number")]:
+            with self.subTest(new):
+                self.edit(values, old, new)
+                self.assertFails(message)
+                self.edit(values, new, old)
+
+    def test_missing_values_fails(self):
+        print("modes: no values.csv")
+        os.remove(os.path.join(self.checkout, "build/signoff/howcap/spec/values.csv"))
+        self.assertFails("cannot read")
+
+    def test_missing_modes_markers_fails(self):
+        print("modes: a datasheet without modes markers leaves both files alone")
+        copy("datasheet.md", self.checkout, "doc/datasheet.md")
+        self.assertFails("has no modes markers")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,2 @@
+* loop_dm bench
+.end

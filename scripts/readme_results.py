@@ -21,7 +21,7 @@ TARGETS = ["README.md", DATASHEET]
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 MODES_BEGIN = "<!-- modes begin -->"
 MODES_END = "<!-- modes end -->"
-MODES_HEADER = "| Row | Limit | Unit | Gain 2 | Gain 4 | Gain 8 |"
+MODES_HEADER = "| Row | Limit | Unit | Gain 2 | Gain 4 | Gain 8 | Source |"
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 GAINS = [2.0, 4.0, 8.0]
 TRACKED = ["benches", "cells", "layout", "rtl", "scripts", "signoff", "tests/faults"]
@@ -308,6 +308,10 @@ def read_values(path, pairs):
         if row in bases:
             gain = 4.0 if gain is None else gain
             allowed = [4.0]
+
+            # A point of gain 2 or 8 is judged by the _modes row as well, so it is read there
+            if gain in (2.0, 8.0):
+                continue
         else:
             allowed = [2.0, 8.0]
         if gain not in allowed:
@@ -334,11 +338,13 @@ def modes_block(checkout, commit):
     lines = [
         MODES_BEGIN,
         f"The figures of gains 2, 4 and 8 come from `values.csv` of the run on commit {commit}, and each "
-        "cell is the worst figure over the corners, with its corner in brackets.",
+        "cell is the worst figure over the corners, with its corner in brackets. Source names the netlists "
+        "that the row's bench simulated.",
         "",
         MODES_HEADER,
-        "|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|",
     ]
+    spec_folder = os.path.join(checkout, "build", "signoff", "howcap", "spec")
     for base, modes in pairs:
         cells = [base.get("about", base["name"]).replace("|", r"\|"), limit_text(base), base.get("unit", "")]
         for gain in GAINS:
@@ -350,6 +356,8 @@ def modes_block(checkout, commit):
             # Keep the first of equal figures, so the corner follows the file's order
             value, corner = min(found, key=lambda figure: margin(base, figure[0]))
             cells.append(f"{value:.5g} ({corner})")
+        bench = modes["figure"].split(".")[0]
+        cells.append(FIXED_SOURCES.get(bench) or bench_source(spec_folder, bench))
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 

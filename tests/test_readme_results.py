@@ -237,15 +237,26 @@ class ResultsTest(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(self.modes(), [
             f"The figures of gains 2, 4 and 8 come from `values.csv` of the run on commit {self.commit}, "
-            "and each cell is the worst figure over the corners, with its corner in brackets.",
+            "and each cell is the worst figure over the corners, with its corner in brackets. Source names "
+            "the netlists that the row's bench simulated.",
             "",
-            "| Row | Limit | Unit | Gain 2 | Gain 4 | Gain 8 |",
-            "|---|---|---|---|---|---|",
-            f"| {GAIN_ERROR} | at most 0.5 | % | 0.0741 (ss_hot) | 0.0006 (ss_hot) | 0.31255 (ff_hot) |",
-            f"| {PHASE_MARGIN} | at least 60 | deg | 97.25 (ss_cold) | 106.43 (ss_cold) | 123.78 (ss_cold) |",
+            "| Row | Limit | Unit | Gain 2 | Gain 4 | Gain 8 | Source |",
+            "|---|---|---|---|---|---|---|",
+            f"| {GAIN_ERROR} | at most 0.5 | % | 0.0741 (ss_hot) | 0.0006 (ss_hot) | 0.31255 (ff_hot) | {EXTRACTED} |",
+            f"| {PHASE_MARGIN} | at least 60 | deg | 97.25 (ss_cold) | 106.43 (ss_cold) | 123.78 (ss_cold) "
+            f"| {LOOP} |",
         ])
         self.assertTrue(self.read("doc/datasheet.md").endswith("<!-- modes end -->\n\n## Area\n"))
         self.assertNotIn("Gain 2", self.read("README.md"))
+
+    def test_modes_base_row_at_other_gain(self):
+        print("modes: a gain-8 point of a gain-4 row stays out of the gain-4 cell")
+        values = "build/signoff/howcap/spec/values.csv"
+        self.edit(values, "phase_margin_dm_modes,tt gain=2.0", "phase_margin_dm,tt gain=8.0,50.0,deg,schematic\n"
+                  "phase_margin_dm_modes,tt gain=2.0")
+        result = self.run_script()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("| 97.25 (ss_cold) | 106.43 (ss_cold) | 123.78 (ss_cold) |", self.modes()[-1])
 
     def test_modes_gain_without_line_fails(self):
         print("modes: a gain with no line")

@@ -32,3 +32,13 @@ The loop benches started at every one of the 56 combinations of each, which they
 The gain bench also prints the error of the two samples after one +0.3 V over-range sample. The first is off by up to 50.9 mV at 125 C and 1.62 V (fs), and by at most 4.8 mV at 1.98 V. The second is within 0.01 mV at every crossing, so the stage recovers in two samples.
 
 The OTA layout gained the balancing pieces of `doc/notes/ota-layout-supply-coupling.md` after the runs above, except the step runs, which were made with it. Only the closest crossing was rerun on the new layout: loop_dm at sf_typrc, vdd 1.98 V, dvdd 1.62 V and -40 C gave a cycle-15 margin of 55.1 degrees and a margin after the strobe of 60.6 degrees, both still met. The other crossings were not rerun.
+
+After the gain modes were added, the closest crossing was run again in each mode on the analog core with the mode switches, on commit 141a720: `signoff sim signoff/crossings/crossings.toml loop_dm --corner sf_typrc --at vdd=1.98 --at dvdd=1.62 --at temp=-40 --at gain=G` for G of 2, 4 and 8 (OTA and CMFB extracted, rest schematic). Every margin was met.
+
+| Gain | Phase 2 (deg) | Phase 1 (deg) | Phase 1, ADC released (deg) | After the strobe (deg) | Cycle 15 (deg) |
+|---|---|---|---|---|---|
+| 2 | 93.9 | 86.9 | 85.2 | 62.1 | 58.2 |
+| 4 | 110.4 | 85.5 | 82.0 | 61.9 | 56.5 |
+| 8 | 121.1 | 87.8 | 86.3 | 70.8 | 64.7 |
+
+The other crossings were not rerun in gains 2 and 8.

@@ -149,10 +149,6 @@ set pn_2 = "$&pn_2"
 delete all
 
 
-* Shunt every node to ground with 1e11 Ohm, because at ff_hot the operating points of the
-* noise states otherwise missed gmin and source stepping and fell back on false points
-option rshunt=1e11
-
 * Make the source resistors noisy, since the fixture leaves them silent for the other benches
 alter rsourcep noisy=1
 alter rsourcen noisy=1
@@ -167,16 +163,26 @@ alter vxcm dc = $common_2
 alter vpdcpath dc = 1
 alter vppdc dc = $pp_2
 alter vpndc dc = $pn_2
-op
-let deviation = vector(5)
-let deviation[0] = abs(v(xp) - $xp_2)
-let deviation[1] = abs(v(xn) - $xn_2)
-let deviation[2] = abs(v(outp) - $outp_2)
-let deviation[3] = abs(v(outn) - $outn_2)
-let deviation[4] = abs(v(vcmfb) - $cmfb_2)
-let worst = vecmax(deviation) * 1000
+
+* Shunt every node to ground, trying 1e11, 1e10 and 1e9 Ohm in turn
+* Gmin and source stepping miss at some corners and then fall back on a false point, so the first
+* shunt whose point lies within 20 mV of the transient is kept.
 echo "phase 2 transient: xp $xp_2 xn $xn_2 outp $outp_2 outn $outn_2 vcmfb $cmfb_2"
-echo "phase 2 op point:  xp $&v(xp) xn $&v(xn) outp $&v(outp) outn $&v(outn) vcmfb $&v(vcmfb)"
+foreach shunt 1e11 1e10 1e9
+  option rshunt=$shunt
+  op
+  let deviation = vector(5)
+  let deviation[0] = abs(v(xp) - $xp_2)
+  let deviation[1] = abs(v(xn) - $xn_2)
+  let deviation[2] = abs(v(outp) - $outp_2)
+  let deviation[3] = abs(v(outn) - $outn_2)
+  let deviation[4] = abs(v(vcmfb) - $cmfb_2)
+  let worst = vecmax(deviation) * 1000
+  echo "phase 2 op point, rshunt $shunt: xp $&v(xp) xn $&v(xn) outp $&v(outp) outn $&v(outn) vcmfb $&v(vcmfb)"
+  if worst <= 20
+    break
+  end
+end
 echo "op_error_phi2_mv = $&worst"
 if worst > 20
   echo "phase-2 operating point lies more than 20 mV from the transient"
@@ -247,16 +253,26 @@ alter vunit2a dc = 0
 alter vunit2h dc = 0
 alter vxcm dc = $common_0
 alter vpdcpath dc = 0
-op
-let deviation = vector(5)
-let deviation[0] = abs(v(xp) - $xp_0)
-let deviation[1] = abs(v(xn) - $xn_0)
-let deviation[2] = abs(v(outp) - $outp_0)
-let deviation[3] = abs(v(outn) - $outn_0)
-let deviation[4] = abs(v(vcmfb) - $cmfb_0)
-let worst = vecmax(deviation) * 1000
+
+* Shunt every node to ground, trying 1e11, 1e10 and 1e9 Ohm in turn
+* Gmin and source stepping miss at some corners and then fall back on a false point, so the first
+* shunt whose point lies within 20 mV of the transient is kept.
 echo "phase 1 transient: xp $xp_0 xn $xn_0 outp $outp_0 outn $outn_0 vcmfb $cmfb_0"
-echo "phase 1 op point:  xp $&v(xp) xn $&v(xn) outp $&v(outp) outn $&v(outn) vcmfb $&v(vcmfb)"
+foreach shunt 1e11 1e10 1e9
+  option rshunt=$shunt
+  op
+  let deviation = vector(5)
+  let deviation[0] = abs(v(xp) - $xp_0)
+  let deviation[1] = abs(v(xn) - $xn_0)
+  let deviation[2] = abs(v(outp) - $outp_0)
+  let deviation[3] = abs(v(outn) - $outn_0)
+  let deviation[4] = abs(v(vcmfb) - $cmfb_0)
+  let worst = vecmax(deviation) * 1000
+  echo "phase 1 op point, rshunt $shunt: xp $&v(xp) xn $&v(xn) outp $&v(outp) outn $&v(outn) vcmfb $&v(vcmfb)"
+  if worst <= 20
+    break
+  end
+end
 echo "op_error_phi1_mv = $&worst"
 if worst > 20
   echo "phase-1 operating point lies more than 20 mV from the transient"

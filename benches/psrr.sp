@@ -17,15 +17,15 @@ Vsn sn 0 0.9
 .control
 set num_threads=1
 save v(outp) v(outn) v(avdd)
-tran 0.5n 14.25u 0 2n
+tran 0.5n 15.25u 0 2n
 let vdiff = v(outp) - v(outn)
 let vsupply = v(avdd)
 
-* Record samples 5 to 14 at their strobes, one ripple period
+* Record samples 6 to 15 at their strobes, one ripple period
 * Each measure starts from an impossible value, because a failed meas keeps the old one, and a
 * strobe that is not read leaves its record out, so that the DFT script fails.
-let index = 5
-while index <= 14
+let index = 6
+while index <= 15
   let strobe = 1.1884e-6 + (index - 1) * 1e-6
   let vout = -1e3
   let supply = -1e3

@@ -313,16 +313,16 @@ C {lab_pin.sym} 20 2730 0 1 {name=l245 lab=avss}
 C {lab_pin.sym} 20 2700 0 1 {name=l246 lab=avss}
 T {W/L 10/0.15 nf 2 with its source on avss: below the vicm switches'
 0.22 kOhm at tt, so its zero with 1.1 pF lies far above the crossover} 240 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2800 0 0 {name=Mcsp W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} -20 2800 0 0 {name=l900 lab=h2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2800 0 0 {name=Mcsp W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58}
+C {lab_pin.sym} -20 2800 0 0 {name=l900 lab=h2_inverted}
 C {lab_pin.sym} 20 2770 0 1 {name=l901 lab=compp}
 C {lab_pin.sym} 20 2830 0 1 {name=l902 lab=outp}
-C {lab_pin.sym} 20 2800 0 1 {name=l903 lab=avss}
-T {W/L 1/0.15 on h2 (high outside gain 2, break-before-make against m2):
+C {lab_pin.sym} 20 2800 0 1 {name=l903 lab=avdd}
+T {W/L 2/0.35 on h2 inverted, so it breaks before Mcompp makes:
 ties the idle bottom plate to outp, so it never falls below avss
-where the off Mcompp would clamp it; NMOS alone since the plate
-then sits at the output and only the low end needs it} 240 2780 0 0 0.2 0.2 {}
+where the off Mcompp would clamp it. An NMOS here upset the
+noise bench's operating point at tt} 240 2780 0 0 0.2 0.2 {}
 T {Gain modes, side n} 1100 1200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1300 0 0 {name=Mt8n_x W=16 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad=2.32 as=3.48 pd=17.16 ps=25.74}
@@ -403,12 +403,12 @@ C {lab_pin.sym} 1220 2670 0 1 {name=l290 lab=compn}
 C {lab_pin.sym} 1220 2730 0 1 {name=l291 lab=avss}
 C {lab_pin.sym} 1220 2700 0 1 {name=l292 lab=avss}
 T {Mirror of Mcompp} 1440 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2800 0 0 {name=Mcsn W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1180 2800 0 0 {name=l904 lab=h2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2800 0 0 {name=Mcsn W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58}
+C {lab_pin.sym} 1180 2800 0 0 {name=l904 lab=h2_inverted}
 C {lab_pin.sym} 1220 2770 0 1 {name=l905 lab=compn}
 C {lab_pin.sym} 1220 2830 0 1 {name=l906 lab=outn}
-C {lab_pin.sym} 1220 2800 0 1 {name=l907 lab=avss}
+C {lab_pin.sym} 1220 2800 0 1 {name=l907 lab=avdd}
 T {Mirror of Mcsp} 1440 2780 0 0 0.2 0.2 {}
 T {Reset short} -100 2900 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3000 0 0 {name=Mshort_n W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
@@ -480,6 +480,9 @@ C {sky130_stdcells/or2_1.sym} 1400 4000 0 0 {name=x_v2 VGND=dvss VNB=dvss VPB=dv
 C {lab_pin.sym} 1340 3980 0 0 {name=l332 lab=p1vicm}
 C {lab_pin.sym} 1340 4020 0 0 {name=l333 lab=h2}
 C {lab_pin.sym} 1460 4000 0 1 {name=l334 lab=v2}
+C {sky130_stdcells/inv_1.sym} 1400 4150 0 0 {name=x_h2_inverted VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1360 4150 0 0 {name=l908 lab=h2}
+C {lab_pin.sym} 1440 4150 0 1 {name=l909 lab=h2_inverted}
 T {C2b's bottom plate sits on vicm with p1vicm, or always when idle} 1520 3980 0 0 0.2 0.2 {}
 C {sky130_stdcells/and2_1.sym} 0 4200 0 0 {name=x_short VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -60 4180 0 0 {name=l335 lab=phi1a}

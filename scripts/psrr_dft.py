@@ -11,6 +11,9 @@ import benchlog  # noqa: E402
 SAMPLES = 10
 FLOOR_MARGIN_DB = 10.0
 
+# A slow drift over one period puts up to 1.9 times its largest spare bin into the ripple bin
+DRIFT_INTO_RIPPLE = 2.0
+
 
 def amplitudes(values):
     """Single-sided amplitude of each DFT bin 0 .. N/2 of one period of samples."""
@@ -25,7 +28,8 @@ def amplitudes(values):
 
 
 def rejection(records):
-    """Return (rejection_db, floor_db) of the ripple bin and the worst spare bin."""
+    """Return (rejection_db, floor_db, bound_db): the ripple bin, the worst spare bin, and the
+    rejection with the ripple bin raised by twice the worst spare bin."""
     times = [record["time"] for record in records]
     steps = [later - earlier for earlier, later in zip(times, times[1:])]
     mean_step = sum(steps) / len(steps)
@@ -39,7 +43,8 @@ def rejection(records):
         raise benchlog.BenchDataError("no ripple on the supply samples")
     if ripple_out <= 0 or floor_out <= 0:
         raise benchlog.BenchDataError("output bins are exactly zero, which no simulation gives")
-    return 20 * math.log10(ripple_in / ripple_out), 20 * math.log10(ripple_in / floor_out)
+    return (20 * math.log10(ripple_in / ripple_out), 20 * math.log10(ripple_in / floor_out),
+            20 * math.log10(ripple_in / (ripple_out + DRIFT_INTO_RIPPLE * floor_out)))
 
 
 def main():
@@ -48,13 +53,15 @@ def main():
         records = benchlog.read_records(os.path.join(folder, "run.log"), "sample:",
                                         ["time", "vout", "avdd"], count=SAMPLES)
         print(f"transforming {len(records)} samples")
-        rejection_db, floor_db = rejection(records)
+        rejection_db, floor_db, bound_db = rejection(records)
     except benchlog.BenchDataError as error:
         benchlog.fail(str(error))
     print(f"floor_db = {floor_db:.2f}")
+    # Give the bound when the floor could move the ripple bin
     if floor_db < rejection_db + FLOOR_MARGIN_DB:
-        print(f"no rejection figure: the floor lies only {floor_db - rejection_db:.1f} dB "
-              f"below the ripple bin, {FLOOR_MARGIN_DB:.0f} dB needed")
+        print(f"the floor lies only {floor_db - rejection_db:.1f} dB below the ripple bin "
+              f"({rejection_db:.2f} dB), so the rejection given is its lower bound")
+        print(f"rejection_db = {bound_db:.2f}")
         return
     print(f"rejection_db = {rejection_db:.2f}")
 

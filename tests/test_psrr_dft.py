@@ -45,12 +45,19 @@ class PsrrDftTest(unittest.TestCase):
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertAlmostEqual(figures["floor_db"], 20 * math.log10(RIPPLE / 4e-7), delta=0.01)
 
-    def test_high_floor_gives_no_figure(self):
-        print("psrr: a floor 6 dB under the ripple bin gives no rejection")
+    def test_high_floor_gives_bound(self):
+        print("psrr: a floor 6 dB under the ripple bin gives the bound with twice the floor added")
         result, figures = run_script("psrr_dft.py", {"run.log": sample_log({1: 20e-6, 3: 10e-6})})
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertNotIn("rejection_db", figures)
+        self.assertAlmostEqual(figures["rejection_db"], 20 * math.log10(RIPPLE / 40e-6), delta=0.01)
         self.assertAlmostEqual(figures["floor_db"], 66.02, delta=0.01)
+
+    def test_floor_just_inside_margin_keeps_ripple_bin(self):
+        print("psrr: a floor 10.5 dB under the ripple bin leaves the ripple bin's figure")
+        floor = 20e-6 * 10 ** (-10.5 / 20)
+        result, figures = run_script("psrr_dft.py", {"run.log": sample_log({1: 20e-6, 2: floor})})
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(figures["rejection_db"], 60.0, delta=0.01)
 
     def test_wrong_count_fails(self):
         print("psrr: nine samples are not one ripple period")

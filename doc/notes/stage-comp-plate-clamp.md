@@ -27,12 +27,19 @@ C1b and C2b mode switches they stayed at 35.37 and 31.76 ns.
 
 ## Fix
 
-Mcsp and Mcsn (nfet_01v8_lvt, W/L 1/0.15), gated by the hold gate h2, tie each
-bottom plate to its own output outside gain 2, so the capacitor holds no charge
-and never drives the plate below avss. h2 and m2 come from the cross-coupled
-NOR pair, so Mcsp and Mcompp are never on together. After the change, on the
-schematic of bias, switches and capacitor array with OTA and CMFB extracted
-(`signoff sim`, one bench, one corner each):
+Mcsp and Mcsn tie each bottom plate to its own output outside gain 2, so the
+capacitor holds no charge and never drives the plate below avss. The first
+build used an NMOS (nfet_01v8_lvt, W/L 1/0.15) gated by the hold gate h2. With it
+the noise bench's phase-2 operating point at tt, 125 C, fell on a false point in
+gains 2 and 4 in the CI run of commit f3f87de, so the switches are now PMOS
+(pfet_01v8_lvt, W/L 2/0.35) gated by h2 through an inverter. h2 and m2 come from
+the cross-coupled NOR pair, so Mcsp and Mcompp are never on together. The
+psrr bench gave the same figures with either switch type.
+
+After the change, on the schematic of bias, switches and capacitor array with
+OTA and CMFB extracted (`signoff sim`, one bench and one corner each, NMOS
+switches; the PMOS switches gave 31.79 ns and 0.0743% at ss_hot for the first
+and fifth rows):
 
 | Run | Before | After |
 |---|---|---|

@@ -465,6 +465,6 @@ the design review of the Howcap plan and are numbered on from the list above.
        4 and 8; with each plate tied to its output outside gain 2, gain 8
        settles to 0.074% at ss_hot (settle bench, analog core, OTA and CMFB
        extracted), so no speed-up was built and gain 8 keeps gain 4's
-       compensation. Noise in gain 2 is 122 to 127 uV at 125 C.
+       compensation. Noise in gain 2 is 120 to 128 uV at 125 C (CI run of commit 02c80dd).
      - Rows ``settling_modes`` and ``noise_modes``, every corner; the notes
        on the compensation plates and on gain 8's settling

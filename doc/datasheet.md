@@ -1,10 +1,10 @@
 # Howcap datasheet
 
-Howcap is a fully differential switched-capacitor gain stage with a gain of 4, built on SKY130 for the rail and shunt sense path of a power-management chip. It sits between the sense divider and the chip's SAR ADC. Each microsecond it takes one sample of a differential input of up to 0.3 V peak-to-peak and presents four times that sample to the ADC by the end of phase 2.
+Howcap is a fully differential switched-capacitor gain stage with a gain of 2, 4 or 8, built on SKY130 for the rail and shunt sense path of a power-management chip. It sits between the sense divider and the chip's SAR ADC. Each microsecond it takes one sample of the differential input and presents that sample, multiplied by the selected gain, to the ADC by the end of phase 2. The pins gain1 and gain0 select the gain, so one stage can serve a rail (gain 2), the default sense input (gain 4) or a shunt (gain 8).
 
 The stage uses capacitive reset. During phase 1 the OTA's output is held near its last value by C4, a unit capacitor that the P switches connect across the OTA, while the OTA's offset is stored on the input capacitors. The OTA therefore never slews from zero, and its offset and 1/f noise are not amplified. Sampling is delay-free, so the output that you read at the end of phase 2 belongs to the input of the same phase 2.
 
-The stage contains a folded-cascode OTA with an NMOS input pair, a switched-capacitor common-mode feedback network (CMFB), a cascode bias generator, bottom-plate switches and a common-centroid cap_mim_m3_1 array (C1 = 2 pF from four 0.5 pF units, C2 and C4 one unit each). A clock generator on sky130_fd_sc_hd cells derives the phases and the ADC strobe from the master clock. In the sections below, X is the OTA's input node, R and Q are the bottom plates of C1 and C2, and P is the plate of C4 that faces X.
+The stage contains a folded-cascode OTA with an NMOS input pair, a switched-capacitor common-mode feedback network (CMFB), a cascode bias generator, bottom-plate switches with static mode switches, and a common-centroid cap_mim_m3_1 array of 0.5 pF units. A clock generator on sky130_fd_sc_hd cells derives the phases, the ADC strobe and the mode bits from the master clock and the gain pins. In the sections below, X is the OTA's input node, R and Q are the bottom plates of the input and feedback capacitors, and P is the plate of C4 that faces X.
 
 ## Pins
 
@@ -14,10 +14,11 @@ The stage contains a folded-cascode OTA with an NMOS input pair, a switched-capa
 | avss | ground | input | 0 V | Analog ground |
 | dvdd | power | input | 1.62 to 1.98 V | Supply of the clock generator and the switch drivers |
 | dvss | ground | input | 0 V | Digital ground |
-| inp, inn | signal | input | 0.75 to 1.05 V | Differential input, up to 0.3 V peak-to-peak at 0.9 V common mode |
-| outp, outn | signal | output | 0.6 to 1.2 V | Differential output, 4 x input at the input common mode |
+| inp, inn | signal | input | 0.6 to 1.2 V | Differential input at 0.9 V common mode, within the range of the selected gain |
+| outp, outn | signal | output | 0.6 to 1.2 V | Differential output, gain x input at the input common mode |
 | clk | digital | input | 0 to dvdd | 16 MHz master clock |
 | rst_n | digital | input | 0 to dvdd | Reset of the clock generator, active low, sampled on the rising edge of clk |
+| gain1, gain0 | digital | input | 0 to dvdd | Gain select, registered by the clock generator (see Gain modes) |
 | ibias | signal | input | 20 uA | Bias current into the pin, sunk to avss by a diode-connected NMOS |
 | sample | digital | output | 0 to dvdd | ADC strobe. The ADC samples on its falling edge |
 
@@ -36,6 +37,25 @@ Every figure in this datasheet was simulated under these conditions unless its r
 | Corners | tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C), ss_hot (ss, high R and C, 1.62 V, 125 C), ff_hot (ff, low R and C, 1.98 V, 125 C) |
 | Mismatch | 20 fixed seeds at tt |
 
+## Gain modes
+
+The gain is the ratio of the capacitance on the input plate R to the capacitance on the feedback plate Q. Gain 4 uses C1a (four units) and C2a (one unit), exactly the capacitors of the specification. Gain 2 adds C2b (one unit) on the feedback side, and gain 8 adds C1b (four units) on the input side. A unit that the selected gain does not use is switched off X, and both its plates are held on vicm, so it neither loads X nor carries charge into it when its mode returns. Gain 2 also switches 1.1 pF from each output to avss to keep its loop margins. Outside gain 2 both plates of that capacitor sit on the output.
+
+| gain1, gain0 | Gain | Input capacitors | Feedback capacitors | Input range (peak-to-peak differential) |
+|---|---|---|---|---|
+| 00 | 4 | C1a, 2 pF | C2a, 0.5 pF | 0.3 V |
+| 01 | 2 | C1a, 2 pF | C2a and C2b, 1 pF | 0.6 V |
+| 10 | 8 | C1a and C1b, 4 pF | C2a, 0.5 pF | 0.15 V |
+| 11 | 4 | as 00 | as 00 | 0.3 V |
+
+In every mode the full-scale output is 1.2 V peak-to-peak differential. Code 11 is a valid code and selects gain 4. An input beyond the range of the selected gain is over range (see Over-range inputs).
+
+### Changing the gain
+
+You can change gain1 and gain0 at any time. The clock generator registers the pins at the rising clock edge that begins cycle 0 of a sample, and applies the registered code to the mode switches at the edge that begins cycle 2 of the same sample, when R and Q have sat on vicm for two cycles. While rst_n is low, both registers load at every rising edge. A pin change is therefore applied at cycle 2 of the first sample whose cycle 0 comes after it, and the first sample at the new gain is the one after that. Discard the sample in which the mode switches change.
+
+The first sample at the new gain is within 0.1% of 1.2 V of a later sample with the same input for each of the six changes among gains 2, 4 and 8, each made from a full-scale output of the old gain (row "First sample after each of the six changes" in the results).
+
 ## Clocking
 
 One sample takes 16 master cycles of 62.5 ns, so the stage runs at 1 MS/s. Cycle 0 begins at the first rising edge of clk that samples rst_n high. The clock generator drives these signals:
@@ -49,43 +69,43 @@ One sample takes 16 master cycles of 62.5 ns, so the stage runs at 1 MS/s. Cycle
 | phi2h | 8 to 15 | Holds R on the input and Q on the output until phi1 returns |
 | sample | from the falling clk edge in cycle 8 to the falling edge in cycle 14 | ADC strobe |
 
-The strobe falls 406.25 ns after phi2 rises, which is 31.25 ns before phase 2 ends. Your ADC must take its sample on the falling edge of sample, while the CMFB still holds the output common mode. After the strobe the loop stays closed through C2 until the start of cycle 0, so the output stays near its sampled value while the ADC converts.
+The strobe falls 406.25 ns after phi2 rises, which is 31.25 ns before phase 2 ends. Your ADC must take its sample on the falling edge of sample, while the CMFB still holds the output common mode. After the strobe the loop stays closed through the feedback capacitors until the start of cycle 0, so the output stays near its sampled value while the ADC converts.
 
 ## Driving the input and the bias
 
-Drive inp and inn from a source of up to 5 kOhm on each side, at a common mode of 0.9 V, with at most 0.3 V peak-to-peak between them (each pin within 0.75 to 1.05 V). C1 (2 pF on each side) is switched to the pins during phase 2 and to vicm during phase 1, so your source sees a switched capacitive load. Every stage and core bench drives the input through 5 kOhm, so the settling and gain rows include the source. The output common mode follows the input common mode, because the CMFB takes its reference from the input pins.
+Drive inp and inn from a source of up to 5 kOhm on each side, at a common mode of 0.9 V, within the input range of the selected gain. The input capacitors are switched to the pins during phase 2 and to vicm during phase 1, and the CMFB's reference capacitors to the pins during phase 1, so your source sees a switched capacitive load. Every bench drives the input through 5 kOhm, so the settling and gain rows include the source. The output common mode follows the input common mode, because the CMFB takes its reference from the input pins.
+
+The mean current through each input pin is small in every mode, because X moves with the input common mode and the charge on the input capacitors hardly changes from phase to phase.
+
+| Gain | In operation, zero input, tt | In operation, largest | In reset, largest |
+|---|---|---|---|
+| 2 | 0.035 uA | 0.257 uA (inp, ss_hot, 0.3 V) | -0.157 uA (inn, ss_cold, 0.3 V) |
+| 4 | 0.032 uA | 0.080 uA (inn, ss_hot, 0.15 V) | -0.086 uA (inn, ss_cold, 0.15 V) |
+| 8 | 0.057 uA | 0.150 uA (inn, ss_hot, 0.075 V) | -0.050 uA (inn, ss_cold, 0.075 V) |
+
+A positive current flows from your source into the pin. Operation is the mean over samples 13 to 16 after a 5.25 us reset, which agrees with samples 9 to 12 within 0.1 nA, and reset is the mean over its last microsecond. The largest figures are taken over both pins, the four corners and two DC inputs (zero and the largest positive input of the gain, given in brackets). These figures come from `signoff sim signoff/plots/plots.toml input_current --corner tt,ss_cold,ss_hot,ff_hot --at gain=G --at vin=0,V` on commit 3165030 (24 runs), which simulates the analog core with the OTA and the CMFB extracted and the other blocks as schematics.
 
 Push 20 uA into ibias from a source referred to avss. The bias block derives vbn, vbnc, vbp, vbpc, vicm and vcmb from it for the OTA, the CMFB and the switches.
 
 ## Reset and start-up
 
-Hold rst_n low for at least two sample periods (2 us) after avdd and dvdd have settled. While rst_n is low, phi1, phi1a, phi2 and phi2a are high and phi2h is low. X then sits on vicm, the CMFB ties vcmfb to vcmb and each output to its input pin, and R and Q sit on vicm.
+Hold rst_n low for at least 5.25 us (84 master cycles) after avdd and dvdd have settled. While rst_n is low, phi1, phi1a and phi2a are high and phi2h is low, so X, P, R and Q sit on vicm. The CMFB keeps running its two phases at the sample rate, so its capacitors take the common mode from the input pins as in operation, and a reset-only switch shorts outp to outn, so the OTA cannot clip on its own offset. No switch connects an output or a bias level to an input pin in reset, and the mean current through either pin stays below 1 uA over every microsecond of reset (row "Largest mean current through either input pin" in the results, zero and full-scale inputs, every corner).
 
-The first sample after the release of rst_n is valid on the whole stage at every corner. Over the 20 mismatch seeds of the analog core, the differential output of the first sample lay within 0.022 mV of its settled value in every seed, but in one seed its common mode lay 43.3 mV below 0.9 V, outside the 30 mV that the start-up rows allow, and the second sample was fully valid. These figures come from the start-up and offset benches of the CI run of commit 8ca1be2. If your ADC needs the output common mode within 30 mV, discard the first sample.
-
-While rst_n is low, the CMFB's switches pull each output to its input pin, so a current flows through your input source until the outputs have settled. It is largest when reset begins and falls as the reset goes on.
-
-| From this time in reset | Largest current through one input pin |
-|---|---|
-| 0.2 us | 66.7 uA |
-| 0.5 us | 39.7 uA |
-| 1 us | 12.1 uA |
-| 1.5 us | 5.8 uA |
-| 2.2 us | -0.15 to 3.26 uA (positive out of the pin) |
-
-These figures come from `signoff sim signoff/plots/plots.toml reset_current --corner tt,ss_cold,ss_hot,ff_hot --at vdm=-0.15,0,0.15` on commit fd7798a (12 runs), which simulates the whole stage with the OTA and the CMFB extracted and the other blocks as schematics. Each run starts from the DC operating point with rst_n low, and the first clock edge applies the reset state 31 ns later. Note that 66.7 uA drops 0.33 V across a 5 kOhm source.
+The first sample after the release of rst_n is valid on the whole stage at every corner with a full-scale input, and on the analog core in each of the 20 mismatch seeds with a +0.125 V input (rows "Samples from the release of rst_n", both 1 sample in the run of the results table). From power-up, with the supplies ramped in 1 us and rst_n held for the minimum reset after the ramp, the whole stage gives a run of valid outputs from sample 8 at every corner.
 
 A conversion during which rst_n falls is invalid, because sample falls half a cycle after the reset state is applied. Discard the ADC result of that sample.
 
 ## Over-range inputs
 
-An input beyond the 0.3 V peak-to-peak range is outside the specification, and its own output is not held to any row. It also disturbs the next sample. The gain bench applies one +0.3 V differential sample between -0.125 V samples and compares the samples that follow with the one before.
+An input beyond the range of the selected gain is outside the specification, and its own output is not held to any row. It also disturbs the next sample. The gain bench applies one sample at 1.2/gain V differential, twice the largest input of the gain, between samples at -0.5/gain V, and compares the two samples that follow with the one before.
 
-| Sample after the over-range one | Largest error | Where | Source |
-|---|---|---|---|
-| First | 50.9 mV | fs, 1.62 V, 125 C | Gain bench in the crossing runs of the specification's ranges (`signoff sim signoff/crossings/crossings.toml gain`, 28 runs), OTA and CMFB extracted, other blocks schematic |
-| First | 47.5 mV | ss_hot | CI run of commit 8ca1be2 (gain bench, `overrange_next_mv`), same netlists |
-| Second | under 0.01 mV | every corner and crossing | Both runs above |
+| Gain | Over-range sample | Largest error of the next sample | Where | Largest error of the second sample |
+|---|---|---|---|---|
+| 2 | +0.6 V | 29.6 mV | ss_hot | 0.0048 mV |
+| 4 | +0.3 V | 47.6 mV | ss_hot | 0.0088 mV |
+| 8 | +0.15 V | 62.1 mV | ss_hot | 0.085 mV |
+
+These figures are the gain bench's `overrange_next_mv` and `overrange_second_mv` over the four corners in the CI run of commit 02c80dd (analog core, OTA and CMFB extracted, other blocks schematic).
 
 Discard the sample that follows an over-range sample. From the second sample on, the output is valid again.
 
@@ -95,7 +115,7 @@ Offset and gain are untrimmed. The stage has no trim input, and every offset and
 
 ## Plots
 
-Each plot was made by `make plots` on commit e25b346 from the run named in its caption, at tt. Every run simulated the OTA and the CMFB from their extracted layouts and the other blocks from their schematics. The plots are written by `scripts/plot_figures.py`.
+Each plot was made by `make plots` on commit e25b346, before the gain modes were added, from the run named in its caption, at tt and gain 4. Every run simulated the OTA and the CMFB from their extracted layouts and the other blocks from their schematics. The plots are written by `scripts/plot_figures.py`.
 
 ![Strobed output against input](plot-transfer.png)
 
@@ -111,7 +131,7 @@ Magnitude and phase of the differential loop gain in the phase-2 feedback networ
 
 ![Input-referred noise density](plot-noise.png)
 
-Input-referred noise density of each phase at 125 C. Phase 1 gives the noise of the charge held on X, referred to the input, and phase 2 the output noise divided by 4. Together they give 81.6 uVrms from 1 kHz to 10 GHz. This is an estimate from `.noise`, because ngspice has no periodic noise analysis. Run: `signoff sim signoff/plots/plots.toml noise --corner tt --at temp=125` (the noise bench that CI runs, on the analog core).
+Input-referred noise density of each phase at 125 C. Phase 1 gives the noise of the charge held on X, referred to the input, and phase 2 the output noise divided by 4. Together they give 81.6 uVrms from 1 kHz to 10 GHz. This is an estimate from `.noise`, because ngspice has no periodic noise analysis. Run: `signoff sim signoff/plots/plots.toml noise --corner tt --at temp=125` (the noise bench of that commit, on the analog core, before its source resistors were made noisy).
 
 ![OTA layout](ota-layout.png)
 
@@ -127,57 +147,94 @@ The OTA and the CMFB are drawn, and the clock generator is placed and routed by 
 
 | Block | Area (um2) | Basis |
 |---|---|---|
-| OTA | 4775.1 | Drawn. `ota.area_um2` of `signoff run signoff/ota.toml` in the CI run of commit 8ca1be2 |
+| OTA | 4775.1 | Drawn. `ota.area_um2` of `signoff run signoff/ota.toml` in the CI run of commit 02c80dd |
 | CMFB | 2103.7 | Drawn. `cmfb.area_um2` of `signoff run signoff/cmfb.toml` in the same run |
-| Capacitor array | about 10480 (estimate) | Not drawn. 6 x 6 cap_mim_m3_1 units of 15.66 x 15.66 um (12 in use, 24 dummies), capm edges 1.6 um apart as in the OTA, and 0.2 um of bottom plate around the array |
-| Clock generator | 1600 | Placed and routed. The 40 x 40 um core of the stock flow in the `clkgen_flow` bench (`signoff sim signoff/howcap.toml clkgen_flow` on commit c602c97), which holds 554.3 um2 of cells. The flow's 60 x 60 um die only makes room for its power ring |
-| Bias generator, switches | not estimated | Not drawn |
-| Whole stage | at least 18960 (estimate) | Sum of the four figures above, without the bias generator, the switches, wiring and spacing |
+| Capacitor array | about 14010 (estimate) | Not drawn. The 6 x 8 grid of the array's schematic, cap_mim_m3_1 units of 15.66 x 15.66 um (22 in use, 26 dummies), capm edges 1.6 um apart as in the OTA, and 0.2 um of bottom plate around the array |
+| Clock generator | 1600 | Placed and routed. The 40 x 40 um core of the stock flow in the `clkgen_flow` bench (`signoff sim signoff/howcap.toml clkgen_flow` on commit c602c97, before the gain register was added), which then held 554.3 um2 of cells. The flow's 60 x 60 um die only makes room for its power ring |
+| Bias generator, switches | not estimated | Not drawn. The switches contain gain 2's two 1.1 pF compensation capacitors (543 um2 each) |
+| Whole stage | at least 22490 (estimate) | Sum of the four figures above, without the bias generator, the switches, wiring and spacing |
 
 ## Results
 
-Every row that is not met stands on the project's pending list.
+Every row that is not met stands on the project's pending list. The first table gives every row of the sign-off run, and the second the worst figure of each gain for the rows that are held in every mode.
 
 <!-- results begin -->
-These figures come from `signoff run signoff/howcap.toml` in a CI run of `.ci/run` (signoff 1.6c) on commit 8ca1be2, whose verdict was SIGNOFF PASS. Where gives the corner or the mismatch sample of the worst figure, Status is the verdict that signoff printed for the row, and Source names the netlists that the figure was simulated from. signoff prints "on the schematic" whenever any block of a run is a schematic, so rows whose OTA and CMFB were simulated from their extracted layouts say so too. This block is written by `scripts/readme_results.py`.
+These figures come from `signoff run signoff/howcap.toml` in a CI run of `.ci/run` (signoff 1.6c) on commit 02c80dd, whose verdict was SIGNOFF PASS. Where gives the corner or the mismatch sample of the worst figure, Status is the verdict that signoff printed for the row, and Source names the netlists that the figure was simulated from. signoff prints "on the schematic" whenever any block of a run is a schematic, so rows whose OTA and CMFB were simulated from their extracted layouts say so too. This block is written by `scripts/readme_results.py`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Whole stage, worst sample error against 4 x input, typical | at most 1 | 0.0045 | % | tt | 0.0045 | 0.0045 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Whole stage, worst sample error against 4 x input, every corner | at most 1 | 0.0061 | % | ss_hot | 0.0045 | 0.0061 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Samples from power-up to the first of a run of valid outputs | at most 20 | 5 | samples | tt | 5 | 5 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Gain error from +-0.125 V DC inputs, no trim | at most 0.5 | 0.00055 | % | ss_hot | 0.0001 | 0.00055 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Gain error, stretch | at most 0.2 | 0.00055 | % | ss_hot | 0.0001 | 0.00055 | met on the schematic (stretch) | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Input-referred offset at 3 sigma over 20 mismatch seeds, no trim | at least -1, at most 1 | 0.073035 | mV | tt, 3sigma of 20 samples | -0.070378 | 0.073035 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Error 400 ns after phase 2 rises, 1.2 V differential step, extracted core | at most 0.1 | 0.0086833 | % | ss_hot | 0.0040083 | 0.0086833 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Output-referred rejection of 20 mV 100 kHz avdd ripple, worst of 20 seeds | at least 60 | 72.74 | dB | tt sample 7 | 72.74 | 93.28 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Supply rejection at the worst seed, stretch | at least 70 | 72.74 | dB | tt sample 7 | 72.74 | 93.28 | met on the schematic (stretch) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Input-referred noise incl. kT/C at 125 C (estimate from .noise) | at most 150 | 83.6 | uV | ff_hot temp=125 | 80.86 | 83.6 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin, phase-2 feedback network | at least 60 | 106.43 | deg | ff_hot | 106.43 | 113.55 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, CMFB capacitors in phase-2 connection | at least 55 | 75.647 | deg | ss_cold | 75.647 | 85.617 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Analog supply current in operation, typical | at most 1 | 0.44718 | mA | tt | 0.44718 | 0.44718 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Model against transistors, differential output, 32-step ramp | at most 2 | 0.0193 | mV | tt | 0.0193 | 0.0193 | met on the schematic | Model, fitted from and compared with the analog core (OTA and CMFB extracted) |
-| Model alone, 4096-sample 1 kHz sine, SNDR (recorded) | no limit | 63.63 | dB | tt | 63.63 | 63.63 | measured on the schematic (stretch) | Model, fitted from and compared with the analog core (OTA and CMFB extracted) |
+| Whole stage, worst sample error against 4 x input, typical | at most 1 | 0.0043 | % | tt | 0.0043 | 0.0043 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Whole stage, worst sample error against 4 x input, every corner | at most 1 | 0.0062 | % | ss_hot | 0.0043 | 0.0062 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Samples from power-up to the first of a run of valid outputs | at most 20 | 8 | samples | tt | 8 | 8 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Gain error from +-0.125 V DC inputs, no trim | at most 0.5 | 0.00045 | % | ss_hot | 6e-05 | 0.00045 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Gain error, stretch | at most 0.2 | 0.00045 | % | ss_hot | 6e-05 | 0.00045 | met on the schematic (stretch) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Input-referred offset at 3 sigma over 20 mismatch seeds, no trim | at least -1, at most 1 | 0.072082 | mV | tt, 3sigma of 20 samples | -0.069224 | 0.072082 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Error 400 ns after phase 2 rises, 1.2 V differential step, extracted core | at most 0.1 | 0.0087667 | % | ss_hot | 0.0041167 | 0.0087667 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Output-referred rejection of 20 mV 100 kHz avdd ripple, worst of 20 seeds | at least 60 | 72.51 | dB | tt sample 15 | 72.51 | 89.22 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Supply rejection at the worst seed, stretch | at least 70 | 72.51 | dB | tt sample 15 | 72.51 | 89.22 | met on the schematic (stretch) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Input-referred noise incl. kT/C at 125 C (estimate from .noise) | at most 150 | 100.4 | uV | ff_hot temp=125 | 94.69 | 100.4 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-2 feedback network | at least 60 | 105.95 | deg | ff_hot | 105.95 | 112.91 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, CMFB capacitors in phase-2 connection | at least 55 | 75.54 | deg | ss_cold | 75.54 | 85.591 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Analog supply current in operation, typical | at most 1 | 0.44721 | mA | tt | 0.44721 | 0.44721 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Model against transistors, differential output, 32-step ramp | at most 2 | 0.0252 | mV | tt | 0.0252 | 0.0252 | met on the schematic | Model, fitted from and compared with the analog core (OTA and CMFB extracted) |
+| Model alone, 4096-sample 1 kHz sine, SNDR (recorded) | no limit | 62.01 | dB | tt | 62.01 | 62.01 | measured on the schematic (stretch) | Model, fitted from and compared with the analog core (OTA and CMFB extracted) |
 | Self-checking bench of the clock generator against its reference model | at most 0 | 0 | errors | tt | 0 | 0 | met | Logic simulation |
 | Icarus reset test, outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met | Logic simulation |
 | Clock generator routed by the stock flow, violations | at most 0 | 0 | violations | tt | 0 | 0 | met | Stock flow |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 15.877 | ns | tt | 15.877 | 15.877 | met | Stock flow |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1217 | ns | tt | 0.1217 | 0.1217 | met | Stock flow |
-| Differential loop phase margin, phase-1 feedback network, with the ADC capacitor | at least 55 | 85.289 | deg | ss_cold | 85.289 | 86.489 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin, phase-1 feedback network, ADC capacitor released | at least 55 | 82.177 | deg | ff_hot | 82.177 | 84.161 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, phase-1 connection, with the ADC capacitor | at least 50 | 88.656 | deg | tt | 88.656 | 89.069 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, phase-1 connection, ADC capacitor released | at least 50 | 86.636 | deg | tt | 86.636 | 87.319 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 55 | 68.777 | deg | ss_cold | 68.777 | 105.29 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 50 | 74.171 | deg | ss_cold | 74.171 | 81.375 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin in cycle 15, R and Q held by phi2h alone | at least 55 | 65.532 | deg | ss_cold | 65.532 | 87.431 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin in cycle 15, R and Q held by phi2h alone | at least 50 | 87.903 | deg | ff_hot | 87.903 | 89.046 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Largest move of the differential output at the end of each clock cycle from the strobe to the next rise of phi2, +-0.15 V DC inputs | at most 30 | 2.0613 | mV | ss_cold | 0.4135 | 2.0613 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Held output as above over 20 mismatch seeds, +-0.125 V and zero DC inputs | at most 30 | 3.6114 | mV | tt sample 1 | 0.5265 | 3.6114 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 15.867 | ns | tt | 15.867 | 15.867 | met | Stock flow |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1302 | ns | tt | 0.1302 | 0.1302 | met | Stock flow |
+| Model against transistors in gain 8, differential output, 32-step ramp over +-0.075 V | at most 2 | 0.0052 | mV | tt | 0.0052 | 0.0052 | met on the schematic | Model, fitted from and compared with the analog core (OTA and CMFB extracted) |
+| Differential loop phase margin, phase-1 feedback network, with the ADC capacitor | at least 55 | 85.626 | deg | ss_cold | 85.626 | 86.627 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-1 feedback network, ADC capacitor released | at least 55 | 82.302 | deg | ff_hot | 82.302 | 84.42 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase-1 connection, with the ADC capacitor | at least 50 | 88.644 | deg | tt | 88.644 | 89.046 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase-1 connection, ADC capacitor released | at least 50 | 86.627 | deg | tt | 86.627 | 87.313 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 55 | 70.613 | deg | ss_cold | 70.613 | 105.39 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 50 | 74.094 | deg | ss_cold | 74.094 | 81.308 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin in cycle 15, R and Q held by phi2h alone | at least 55 | 67.339 | deg | ss_cold | 67.339 | 88.85 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin in cycle 15, R and Q held by phi2h alone | at least 50 | 87.852 | deg | ff_hot | 87.852 | 88.956 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-2 feedback network, gains 2 and 8 | at least 60 | 97.441 | deg | ss_cold gain=2 | 97.441 | 123.82 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, CMFB capacitors in phase-2 connection, gains 2 and 8 | at least 55 | 75.58 | deg | ss_cold gain=8 | 75.58 | 87.349 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-1 feedback network, with the ADC capacitor, gains 2 and 8 | at least 55 | 86.838 | deg | ss_cold gain=2 | 86.838 | 88.878 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-1 feedback network, ADC capacitor released, gains 2 and 8 | at least 55 | 85.52 | deg | ss_cold gain=2 | 85.52 | 88.373 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase-1 connection, with the ADC capacitor, gains 2 and 8 | at least 50 | 88.605 | deg | tt gain=8 | 88.605 | 89.386 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase-1 connection, ADC capacitor released, gains 2 and 8 | at least 50 | 86.692 | deg | tt gain=8 | 86.692 | 88.797 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released, gains 2 and 8 | at least 55 | 72.851 | deg | ss_cold gain=2 | 72.851 | 115.61 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released, gains 2 and 8 | at least 50 | 74.103 | deg | ss_cold gain=8 | 74.103 | 85.648 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin in cycle 15, R and Q held by phi2h alone, gains 2 and 8 | at least 55 | 70.386 | deg | ss_cold gain=2 | 70.386 | 98.82 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin in cycle 15, R and Q held by phi2h alone, gains 2 and 8 | at least 50 | 87.871 | deg | ff_hot gain=8 | 87.871 | 91.253 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Largest move of the differential output at the end of each clock cycle from the strobe to the next rise of phi2, +-0.15 V DC inputs | at most 30 | 2.0944 | mV | ss_cold | 0.3612 | 2.0944 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Held output as above over 20 mismatch seeds, +-0.125 V and zero DC inputs | at most 30 | 3.3829 | mV | tt sample 1 | 0.5529 | 3.3829 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
 | Samples from the release of rst_n to the first output within 0.1% of 1.2 V of its final value and 30 mV of the input common mode, full-scale input | at most 2 | 1 | samples | tt | 1 | 1 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Samples from the release of rst_n to a valid output as above over 20 mismatch seeds, +0.125 V input, analog core | at most 2 | 2 | samples | tt sample 7 | 1 | 2 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Gain error from +-0.125 V DC inputs at 3 sigma over 20 mismatch seeds, no trim | at least -0.5, at most 0.5 | 0.065107 | % | tt, 3sigma of 20 samples | -0.063569 | 0.065107 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Samples from the release of rst_n to a valid output as above over 20 mismatch seeds, +0.125 V input, analog core | at most 2 | 1 | samples | tt sample 1 | 1 | 1 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Gain error from +-0.125 V DC inputs at 3 sigma over 20 mismatch seeds, no trim | at least -0.5, at most 0.5 | -0.071721 | % | tt, 3sigma of 20 samples | -0.071721 | 0.06758 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
 | OTA differential DC gain at the output common mode | at least 80 | 99.33 | dB | ss_hot | 99.33 | 104.88 | met on the schematic | Extracted layout (ota) and schematic (bias) |
-| Closed-loop time constant in phase 2, from the 10% and 1% error crossings of a 1.2 V differential output step, analog core with 2 pF ADC loads | at most 35 | 31.517 | ns | ss_hot | 23.369 | 31.517 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Closed-loop time constant in phase 2, from the 10% and 1% error crossings of a 1.2 V differential output step, analog core with 2 pF ADC loads | at most 35 | 31.792 | ns | ss_hot | 23.624 | 31.792 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
 | Worst on-resistance of the input and Q switches over 0.6 to 1.2 V | at most 3 | 1.2935 | kOhm | ss_cold | 0.23435 | 1.2935 | met on the schematic | Schematic (switches, caparray) and sky130_fd_sc_hd cells |
-| ADC strobe falls at least 20 ns before phase 2 ends, so the ADC samples before the CMFB releases the outputs | at least 20 | 31.1 | ns | ss_cold | 31.1 | 31.19 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| ADC strobe falls at least 20 ns before phase 2 ends, so the ADC samples before the CMFB releases the outputs | at least 20 | 31.12 | ns | ss_cold | 31.12 | 31.19 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Constant delay fitted by the sine bench between 4 x input and output, whole stage | at most 50 | 33.9 | ns | ss_hot | 26.1 | 33.9 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Largest mean current through either input pin over any microsecond from the fall of rst_n to the end of the minimum reset, analog core, zero and full-scale inputs | at most 1 | 0.1081 | uA | ss_hot vin=0.15 | 0.024509 | 0.1081 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| First sample after each of the six changes among gains 2, 4 and 8, each from a full-scale output of the old gain, against a later sample with the same input, as a share of 1.2 V, analog core | at most 0.1 | 0.00013333 | % | ss_hot | 8.3333e-06 | 0.00013333 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Gain error from plus and minus 0.5/gain V DC inputs, gains 2 and 8, no trim, analog core | at most 0.5 | 0.05817 | % | ss_hot gain=8 | 0.00012 | 0.05817 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Error 400 ns after phase 2 rises, 1.2 V differential step, gains 2 and 8, analog core | at most 0.1 | 0.074325 | % | ss_hot gain=8 | 0.0021167 | 0.074325 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Input-referred noise incl. kT/C at 125 C, gains 2 and 8 (estimate from .noise) | at most 150 | 127.6 | uV | ff_hot gain=2 temp=125 | 77.17 | 127.6 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
 <!-- results end -->
+
+<!-- modes begin -->
+The figures of gains 2, 4 and 8 come from `values.csv` of the run on commit 02c80dd, and each cell is the worst figure over the corners, with its corner in brackets. Source names the netlists that the row's bench simulated.
+
+| Row | Limit | Unit | Gain 2 | Gain 4 | Gain 8 | Source |
+|---|---|---|---|---|---|---|
+| Differential loop phase margin, phase-2 feedback network | at least 60 | deg | 97.441 (ss_cold) | 105.95 (ff_hot) | 114.94 (ff_hot) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, CMFB capacitors in phase-2 connection | at least 55 | deg | 77.93 (ss_cold) | 75.54 (ss_cold) | 75.58 (ss_cold) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-1 feedback network, with the ADC capacitor | at least 55 | deg | 86.838 (ss_cold) | 85.626 (ss_cold) | 87.726 (ff_hot) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-1 feedback network, ADC capacitor released | at least 55 | deg | 85.52 (ss_cold) | 82.302 (ff_hot) | 85.811 (ff_hot) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase-1 connection, with the ADC capacitor | at least 50 | deg | 88.981 (tt) | 88.644 (tt) | 88.605 (tt) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase-1 connection, ADC capacitor released | at least 50 | deg | 88.205 (tt) | 86.627 (tt) | 86.692 (tt) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 55 | deg | 72.851 (ss_cold) | 70.613 (ss_cold) | 81.237 (ss_cold) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 50 | deg | 76.568 (ss_cold) | 74.094 (ss_cold) | 74.103 (ss_cold) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin in cycle 15, R and Q held by phi2h alone | at least 55 | deg | 70.386 (ss_cold) | 67.339 (ss_cold) | 77.443 (ss_cold) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin in cycle 15, R and Q held by phi2h alone | at least 50 | deg | 89.944 (ff_hot) | 87.852 (ff_hot) | 87.871 (ff_hot) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Gain error from +-0.125 V DC inputs, no trim | at most 0.5 | % | 0.00032 (ss_hot) | 0.00045 (ss_hot) | 0.05817 (ss_hot) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Error 400 ns after phase 2 rises, 1.2 V differential step, extracted core | at most 0.1 | % | 0.0046583 (ss_hot) | 0.0087667 (ss_hot) | 0.074325 (ss_hot) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Input-referred noise incl. kT/C at 125 C (estimate from .noise) | at most 150 | uV | 127.6 (ff_hot) | 100.4 (ff_hot) | 83.14 (ff_hot) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+<!-- modes end -->

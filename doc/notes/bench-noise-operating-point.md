@@ -27,3 +27,8 @@ from 77.17 to 127.6 uV, with the analog core's OTA and CMFB extracted. ff_hot in
 gain 8 needed 1e9 Ohm in phase 2 and gave 83.14 uV. At 1 kHz, the lowest
 frequency of the estimate, X's own capacitance of about 2.9 pF is 55 MOhm, so a
 1e9 Ohm shunt changes X's impedance by about 5% there and less above.
+
+In the CI run of commit 02c80dd, ff_hot needed 1e9 Ohm in phase 2 in every gain,
+and signoff noted that an operating point of the noise bench converged only by
+the transient fallback. Those are the first shunts tried at ff_hot, whose points
+the bench rejected before it tried the next.

@@ -38,3 +38,27 @@ new reset, the whole-stage benches took, with `signoff sim` at two or three runs
 at a time on the shared machine: sine 1551 s at tt and 1636 s at ss_cold, start-up
 1054 s at tt and current 514 s at tt, about twice the times of the CI run of commit
 8ca1be2. The sine bench at ss_hot and ff_hot was not run.
+
+## The whole stage with the gain modes
+
+The CI run of commit f3f87de took 42.4 minutes on 8 cores, over the 30-minute
+limit, and its benches used about 294 CPU-minutes, of which the sine bench took
+90 (1306 to 1453 s a corner) and the start-up bench 76 (1080 to 1196 s a corner).
+To find why a whole-stage run costs about twice what it did in the CI run of
+commit 8ca1be2, the first 3 us of the sine bench at tt were run once on each
+commit's netlist with `rusage all`, each beside six to eight other runs on the
+machine:
+
+| Netlist | Circuit equations | Time points | Newton iterations | Analysis time |
+|---|---|---|---|---|
+| commit 8ca1be2 | 3875 | 8074 | 35416 | 87 s |
+| commit f3f87de | 5728 | 8368 | 36443 | 147 s |
+
+The clock generator's edges still set about the same number of time points,
+but every iteration now solves a larger matrix: the mode switches with their
+kit-cell drivers, the 48-unit capacitor array, the gain register and the reset
+logic add about 1850 equations. The three attempts above were made on the
+netlist of commit d5e8da2 and were not repeated on this one, so the row stays on
+the pending list with the times of the last CI run. That run, on commit 02c80dd,
+took 45.4 minutes and about 315 CPU-minutes of stage benches, with the sine bench
+at 1439 to 1627 s and the start-up bench at 1224 to 1435 s a corner.

@@ -333,8 +333,8 @@ def read_values(path, pairs):
 
 def modes_block(checkout, commit):
     pairs = mode_pairs(checkout)
-    path = os.path.join(checkout, "build", "signoff", "howcap", "spec", "values.csv")
-    figures = read_values(path, pairs)
+    spec_folder = os.path.join(checkout, "build", "signoff", "howcap", "spec")
+    figures = read_values(os.path.join(spec_folder, "values.csv"), pairs)
     lines = [
         MODES_BEGIN,
         f"The figures of gains 2, 4 and 8 come from `values.csv` of the run on commit {commit}, and each "
@@ -344,7 +344,7 @@ def modes_block(checkout, commit):
         MODES_HEADER,
         "|---|---|---|---|---|---|---|",
     ]
-    spec_folder = os.path.join(checkout, "build", "signoff", "howcap", "spec")
+    sources = {}
     for base, modes in pairs:
         cells = [base.get("about", base["name"]).replace("|", r"\|"), limit_text(base), base.get("unit", "")]
         for gain in GAINS:
@@ -357,7 +357,9 @@ def modes_block(checkout, commit):
             value, corner = min(found, key=lambda figure: margin(base, figure[0]))
             cells.append(f"{value:.5g} ({corner})")
         bench = modes["figure"].split(".")[0]
-        cells.append(FIXED_SOURCES.get(bench) or bench_source(spec_folder, bench))
+        if bench not in sources:
+            sources[bench] = FIXED_SOURCES.get(bench) or bench_source(spec_folder, bench)
+        cells.append(sources[bench])
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 

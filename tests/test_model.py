@@ -225,6 +225,14 @@ class FitTest(unittest.TestCase):
                                 env=dict(os.environ, SIGNOFF_DIR=self.folder))
         return result, figures_of(result.stdout)
 
+    def assertFitFails(self, message=None):
+        """Run the fit, expect it to fail with MESSAGE on stderr, and return its figures."""
+        result, figures = self.fit()
+        self.assertNotEqual(result.returncode, 0)
+        if message is not None:
+            self.assertIn(message, result.stderr)
+        return figures
+
     def test_known_parameters(self):
         print("fit: each mode's gain, offset and tau, 60 dB and 62.65 uV")
         result, figures = self.fit()
@@ -243,9 +251,7 @@ class FitTest(unittest.TestCase):
         os.rename(two, two + ".moved")
         os.rename(eight, two)
         os.rename(two + ".moved", eight)
-        result, figures = self.fit()
-        self.assertNotEqual(result.returncode, 0)
-        self.assertIn("do not select gain", result.stderr)
+        self.assertFitFails("do not select gain")
 
     def test_mode_bits_unset_fail(self):
         print("fit: a gain-8 run whose mode bits stayed low fails, and so does one at half supply")
@@ -274,52 +280,40 @@ class FitTest(unittest.TestCase):
     def test_ripple_under_the_floor_fails(self):
         print("fit: output ripple only 6 dB above the spare bins fails")
         self.write("ripple/run.log", ripple_log(-1e-3, harmonic=10e-6))
-        result, figures = self.fit()
-        self.assertNotEqual(result.returncode, 0)
-        self.assertIn("spare bins", result.stderr)
+        self.assertFitFails("spare bins")
 
     def test_garbled_gain_run_fails(self):
         print("fit: a gain-2 run with a nan sample fails")
         text = re.sub(r"(index=6 vin=\S+ vout=)\S+", r"\1-nan", gain_log(2, *FIT_CASES[2]))
         self.assertIn("index=6 vin=0 vout=-nan", text)
         self.write("gain_2/run.log", text)
-        result, figures = self.fit()
-        self.assertNotEqual(result.returncode, 0)
+        figures = self.assertFitFails()
         self.assertNotIn("gain_2", figures)
 
     def test_short_gain_run_fails(self):
         print("fit: a gain-8 run cut off after nine samples fails")
         self.write("gain_8/run.log", gain_log(8, *FIT_CASES[8], samples=9))
-        result, figures = self.fit()
-        self.assertNotEqual(result.returncode, 0)
-        self.assertIn("expected 12", result.stderr)
+        self.assertFitFails("expected 12")
 
     def test_untimed_step_fails(self):
         print("fit: a gain-4 run without its falling time constant fails")
         self.write("gain_4/run.log", gain_log(4, *FIT_CASES[4]).replace("tau_fall_ns = 22.0\n", ""))
-        result, figures = self.fit()
-        self.assertNotEqual(result.returncode, 0)
-        self.assertIn("tau_fall_ns", result.stderr)
+        self.assertFitFails("tau_fall_ns")
 
     def test_missing_mode_run_fails(self):
         print("fit: no gain-2 run fails")
         os.remove(os.path.join(self.folder, "gain_2", "run.log"))
-        result, figures = self.fit()
-        self.assertNotEqual(result.returncode, 0)
-        self.assertIn("gain_2", result.stderr)
+        self.assertFitFails("gain_2")
 
     def test_missing_noise_fails(self):
         print("fit: no noise figure fails")
         self.copy_case("noise_failed.log", "noise/noise_sum.log")
-        result, figures = self.fit()
-        self.assertNotEqual(result.returncode, 0)
-        self.assertIn("input_uvrms", result.stderr)
+        self.assertFitFails("input_uvrms")
 
     def test_missing_ripple_run_fails(self):
         print("fit: no ripple run fails")
         os.remove(os.path.join(self.folder, "ripple", "run.log"))
-        result, figures = self.fit()
-        self.assertNotEqual(result.returncode, 0)
+        figures = self.assertFitFails()
         self.assertNotIn("rejection_db", figures)
 
 

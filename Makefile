@@ -81,8 +81,16 @@ clkgen-flow:
 	bash scripts/clkgen_flow.sh
 
 # Main job: the sine bench at the typical corner
+# signoff prints nothing until the run ends, so follow the deck's progress lines in its run.log.
 main: netlists clkgen layout
-	signoff sim $(CONFIG) sine --corner tt
+	@out=build/work/main; start=$$(date +%s); rm -rf $$out; \
+	echo "main: signoff sim $(CONFIG) sine --corner tt --out $$out"; \
+	signoff sim $(CONFIG) sine --corner tt --out $$out & sim=$$!; \
+	tail -n +1 -F --pid=$$sim $$out/spec/sine/tt/run.log 2>/dev/null | grep --line-buffered '^progress:' | \
+	  while read -r line; do echo "main: $$line, $$(( $$(date +%s) - start )) s"; done; \
+	wait $$sim; status=$$?; \
+	echo "main: finished in $$(( $$(date +%s) - start )) s with status $$status"; \
+	exit $$status
 
 # Fit the behavioural model at the typical corner and compare it with the transistors
 model: netlists clkgen layout

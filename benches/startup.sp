@@ -3,6 +3,10 @@
 .param treset=6.25u
 .include benches/stage.inc
 
+* Trapezoidal integration gave the strobes of gear with a quarter of the maximum step within 0.02 mV
+* at every corner of the start-up rows (doc/notes/bench-integration-method.md).
+.options method=trap
+
 * Supplies ramp from 0 in 1 us, every node starts at 0, and reset is held for the minimum reset of 5.25 us beyond the ramp
 Vavdd avdd 0 pwl(0 0 1u {vdd})
 Vdvdd dvdd 0 pwl(0 0 1u {dvdd})
@@ -14,20 +18,21 @@ Vsn sn 0 0.825
 .control
 set num_threads=1
 save v(outp) v(outn) v(sample) v(half) v(sp) v(sn)
-tran 0.5n 18.25u 0 2n uic
+tran 0.5n 12.25u 0 2n uic
 let vdiff = v(outp) - v(outn)
 let vcommon = (v(outp) + v(outn)) / 2
 let vsource = v(sp) - v(sn)
 let vsource_common = (v(sp) + v(sn)) / 2
 
-* Read the 12 strobes after the release of rst_n
-let out = vector(12)
-let common = vector(12)
-let source_common = vector(12)
+* Read the six strobes after the release of rst_n
+let count = 6
+let out = vector(count)
+let common = vector(count)
+let source_common = vector(count)
 let index = 1
 let found = 0
 let last_bad = 0
-while index <= 12
+while index <= count
   let strobe = -1
   meas tran strobe when v(sample)=v(half) fall=$&index td=6.25u
   if strobe < 0
@@ -52,7 +57,8 @@ while index <= 12
 end
 
 * Count sample periods from power-up to the first strobe of the valid run
-if found = 12 and found >= last_bad + 4
+* Six strobes decide this up to 10 samples from power-up. A stage that needs longer prints no figure.
+if found = count and found >= last_bad + 4
   let first_valid = last_bad + 1
   meas tran valid_time when v(sample)=v(half) fall=$&first_valid td=6.25u
   let samples = ceil(valid_time / 1u)
@@ -62,12 +68,13 @@ else
 end
 
 * Count samples from the release of rst_n to the first output after which every one lies within
-* 0.1% of 1.2 V of the twelfth and within 30 mV of the input common mode
-if found = 12
-  let valid_from = 13
-  let index = 11
+* 0.1% of 1.2 V of the sixth and within 30 mV of the input common mode
+if found = count
+  let last = count - 1
+  let valid_from = count + 1
+  let index = last
   while index >= 0
-    if abs(out[index] - out[11]) <= 1.2e-3 and abs(common[index] - source_common[index]) <= 0.03 and valid_from = index + 2
+    if abs(out[index] - out[last]) <= 1.2e-3 and abs(common[index] - source_common[index]) <= 0.03 and valid_from = index + 2
       let valid_from = index + 1
     end
     let index = index - 1

@@ -7,11 +7,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlog  # noqa: E402
 
 GAIN = 4.0
-SAMPLES = 16
+SAMPLES = 8
 FULL_SCALE = 1.2
 MAX_DELAY = 100e-9
 DELAY_STEP = 0.1e-9
-
+MAX_COMMON_MODE_ERROR = 0.03
 
 
 def worst_error(samples, times, values, delay):
@@ -37,12 +37,26 @@ def fit(samples, input_rows):
     return best
 
 
+def common_mode_error(records):
+    """Largest distance of the output common mode from the input's at the strobes read."""
+    return max(abs(record["vcm"] - record["vincm"]) for record in records)
+
+
 def main():
     try:
         folder = benchlog.run_dir()
-        records = benchlog.read_records(os.path.join(folder, "run.log"), "sample:", ["time", "vout"],
-                                        count=SAMPLES)
+        records = benchlog.read_records(os.path.join(folder, "run.log"), "sample:",
+                                        ["time", "vout", "vcm", "vincm"], count=SAMPLES)
         input_rows = benchlog.read_table(os.path.join(folder, "sine_input.txt"), 2)
+
+        # Refuse a record whose start had not settled
+        common_error = common_mode_error(records)
+        print(f"output common mode within {common_error * 1e3:.2f} mV of the input's")
+        if common_error > MAX_COMMON_MODE_ERROR:
+            raise benchlog.BenchDataError(
+                f"the output common mode lies {common_error * 1e3:.1f} mV from the input's, more than "
+                f"{MAX_COMMON_MODE_ERROR * 1e3:.0f} mV, so the record did not start settled")
+
         samples = [(record["time"], record["vout"]) for record in records]
         print(f"fitting {len(samples)} samples against {len(input_rows)} input points")
         delay, error = fit(samples, input_rows)

@@ -4,10 +4,11 @@ import unittest
 
 from scripthelp import case, run_script
 
-FREQUENCY = 62.5e3
+FREQUENCY = 125e3
 AMPLITUDE = 0.15
-# The first sample sits on a crest of the input delayed by 40 ns, and the ninth on a trough.
-START = 4.04e-6
+COMMON_MODE = 0.9
+# The first sample sits on a crest of the input delayed by 40 ns, and the fifth on a trough.
+START = 2.04e-6
 
 
 def source(t):
@@ -16,17 +17,20 @@ def source(t):
 
 def input_table():
     step = 1e-9
-    return "".join(f"{k * step:.9e} {source(k * step):.9e}\n" for k in range(int(22e-6 / step)))
+    return "".join(f"{k * step:.9e} {source(k * step):.9e}\n" for k in range(int(12e-6 / step)))
 
 
-def sample_log(delay, gain=4.0, errors=None, count=16):
+def sample_log(delay, gain=4.0, errors=None, count=8, common_errors=None):
     errors = errors or {}
+    common_errors = common_errors or {}
     # The operating-point listing names the node sample too, which is no record.
     lines = ["ngspice output before the samples\n", "sample                             1.8\n"]
     for index in range(count):
         t = START + index * 1e-6
         vout = gain * source(t - delay) + errors.get(index, 0.0)
-        lines.append(f"sample: index={index + 5} time={t:.9e} vout={vout:.9e}\n")
+        vcm = COMMON_MODE + common_errors.get(index, 0.0)
+        lines.append(f"sample: index={index + 3} time={t:.9e} vout={vout:.9e} vcm={vcm:.9e} "
+                     f"vincm={COMMON_MODE:.9e}\n")
     return "".join(lines)
 
 
@@ -55,7 +59,7 @@ class SineFitTest(unittest.TestCase):
     def test_worst_sample_in_either_order(self):
         print("sine fit: the worse of two errors, in both orders")
         for first, second in ((3e-3, -6e-3), (-6e-3, 3e-3)):
-            result, figures = self.run_fit(sample_log(40e-9, errors={0: first, 8: second}))
+            result, figures = self.run_fit(sample_log(40e-9, errors={0: first, 4: second}))
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertAlmostEqual(figures["error_pct_fs"], 0.5, delta=0.02)
 
@@ -77,8 +81,9 @@ class SineFitTest(unittest.TestCase):
         result, figures = self.run_fit(sample_log(150e-9))
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertAlmostEqual(figures["delay_ns"], 100.0, delta=0.01)
-        # 50 ns of residual lag on a 0.6 V sine at 62.5 kHz is up to 11.8 mV, about 1%.
-        self.assertAlmostEqual(figures["error_pct_fs"], 0.98, delta=0.03)
+        # 50 ns of residual lag on a 0.6 V sine at 125 kHz is up to 23.6 mV, and the samples
+        # come within 0.3% of that peak, so the error is about 1.96%.
+        self.assertAlmostEqual(figures["error_pct_fs"], 1.96, delta=0.03)
 
     def test_missing_input_fails(self):
         print("sine fit: no input record")
@@ -89,8 +94,9 @@ class SineFitTest(unittest.TestCase):
 
     def test_garbled_log_fails(self):
         print("sine fit: a garbled sample line")
-        result, figures = self.run_fit(case("garbled_samples.log"))
+        result, figures = self.run_fit(case("garbled_sine_samples.log"))
         self.assertNotEqual(result.returncode, 0)
+        self.assertIn("vout is nan", result.stderr)
         self.assertNotIn("error_pct_fs", figures)
 
     def test_garbled_input_fails(self):
@@ -100,10 +106,38 @@ class SineFitTest(unittest.TestCase):
         self.assertNotIn("error_pct_fs", figures)
 
     def test_short_record_fails(self):
-        print("sine fit: 15 samples instead of 16")
-        result, figures = self.run_fit(sample_log(40e-9, count=15))
+        print("sine fit: 7 samples instead of 8")
+        result, figures = self.run_fit(sample_log(40e-9, count=7))
         self.assertNotEqual(result.returncode, 0)
-        self.assertIn("expected 16", result.stderr)
+        self.assertIn("expected 8", result.stderr)
+
+    def test_long_record_fails(self):
+        print("sine fit: 16 samples instead of 8")
+        result, figures = self.run_fit(sample_log(40e-9, count=16))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("expected 8", result.stderr)
+
+    def test_unsettled_common_mode_fails(self):
+        print("sine fit: the common mode 40 mV off at the first sample, either sign")
+        for offset in (0.04, -0.04):
+            result, figures = self.run_fit(sample_log(40e-9, common_errors={0: offset}))
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIn("did not start settled", result.stderr)
+            self.assertNotIn("error_pct_fs", figures)
+
+    def test_common_mode_inside_band_passes(self):
+        print("sine fit: the common mode 20 mV off at the first sample")
+        result, figures = self.run_fit(sample_log(40e-9, common_errors={0: -0.02}))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertLess(figures["error_pct_fs"], 0.01)
+
+    def test_missing_common_mode_fails(self):
+        print("sine fit: sample lines without the common mode")
+        log = "".join(line.split(" vcm=")[0] + "\n" if line.startswith("sample:") else line
+                      for line in sample_log(40e-9).splitlines(keepends=True))
+        result, figures = self.run_fit(log)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("lacks vcm", result.stderr)
 
     def test_no_samples_fails(self):
         print("sine fit: a log without samples")

@@ -15,7 +15,7 @@ were moved to it as well and were put back to 250 ns:
 
 ## Cause
 
-Each of these benches starts from the operating point of the reset state and reads
+Each of these benches started from the operating point of the reset state and read
 its figure from later samples (the psrr bench from samples 5 to 14, the noise bench
 from the eighth, the current bench from strobes 2 to 6 and the sine bench from 5 to
 20), so a longer reset only moves the samples that are read. After a 5.25 us reset
@@ -25,9 +25,29 @@ operating point depends on the transient values that it reads, and at tt it fell
 onto a false point that its checks rejected. The whole-stage benches pay about
 53 s of run time for each simulated microsecond on a loaded machine.
 
+The reset state's operating point is far from the operating one because vcmfb has
+no DC path in it. The sense capacitors then hold whatever charge the solver gives
+them, and the CMFB needs several samples to correct it.
+
 ## Fix
 
-None in the benches. They keep the 250 ns reset from the reset state's operating
-point, and the row `bench_reset_length` of `signoff/pending` lists them. The
-whole-stage start-up bench covers the minimum reset from power-up, and the offset,
-gain and reset-input benches cover it on the analog core.
+The sine, current and psrr benches now start settled. The operating point before
+the transient holds both outputs at 0.9 V and vcmfb at vcmb (an `.ic` whose value
+is read from an `op` run first), which is the steady charge of the sense
+capacitors. The reset of 250 ns then leaves the output common mode at the input's
+from the first strobe. The sine bench reads samples 3 to 10, the psrr bench
+samples 3 to 12 and the current bench strobes 1 to 5.
+
+| Bench | Start | Reset | Samples read | Record |
+|---|---|---|---|---|
+| sine | settled | 250 ns | 3 to 10 | 10.25 us |
+| current | settled | 250 ns | strobes 1 to 5 | 5.25 us |
+| psrr | settled | 250 ns | 3 to 12 | 12.25 us |
+| noise | reset state's operating point | 250 ns | the eighth | 8.22 us |
+| startup | supplies from 0, every node at 0 | 5.25 us beyond the 1 us supply ramp | six strobes after the release | 12.25 us |
+| reset_input, gain_change, offset, gain, settle, step, model | reset state's operating point | 5.25 us | | |
+
+The noise bench keeps the reset state's operating point, and the row
+`bench_reset_length` of `signoff/pending` still lists the benches that do not hold
+the minimum reset. The whole-stage start-up bench covers the minimum reset from
+power-up, and the offset, gain and reset-input benches cover it on the analog core.

@@ -62,3 +62,20 @@ netlist of commit d5e8da2 and were not repeated on this one, so the row stays on
 the pending list with the times of the last CI run. That run, on commit 02c80dd,
 took 45.4 minutes and about 315 CPU-minutes of stage benches, with the sine bench
 at 1439 to 1627 s and the start-up bench at 1224 to 1435 s a corner.
+
+## Records no longer than their rows need
+
+The sine, start-up, current and psrr benches were shortened on the netlist of
+commit 7eb563a, the same as that of commit 02c80dd:
+
+| Bench | Before | Now |
+|---|---|---|
+| sine | 16 samples of a 62.5 kHz sine after 4 warm-up samples, 20.3 us | one period of a 125 kHz sine (8 samples) after 2 samples from a settled start, 10.25 us |
+| startup | 12 strobes after the release, 18.25 us | six strobes after the release, 12.25 us |
+| current | strobes 2 to 6 from the reset state's operating point, 6.25 us | strobes 1 to 5 from a settled start, 5.25 us |
+| psrr | samples 6 to 15, 15.25 us | samples 3 to 12 from a settled start, 12.25 us |
+
+The settled start is described in `doc/notes/bench-reset-length.md`. The
+whole-stage sine and start-up benches also moved to trapezoidal integration,
+which held against a converged run at every corner of their rows
+(`doc/notes/bench-integration-method.md`). The current bench keeps gear.

@@ -18,7 +18,9 @@ Vsn sn 0 0.9
 .ic v(outp)=0.9 v(outn)=0.9 v(vcmfb)={vcmb_start}
 
 * A transient at default tolerances cannot resolve 60 dB, so tighten them.
-.options reltol=1e-6 vntol=1e-9 abstol=1e-13 method=gear
+* Trapezoidal integration gave the rejection of gear with a quarter of the maximum step within 0.05 dB
+* in seeds 1 to 15, the worst seed among them (doc/notes/bench-integration-method.md).
+.options reltol=1e-6 vntol=1e-9 abstol=1e-13 method=trap
 
 .control
 set num_threads=1

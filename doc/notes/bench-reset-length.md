@@ -47,6 +47,12 @@ samples 3 to 12 and the current bench strobes 1 to 5.
 | startup | supplies from 0, every node at 0 | 5.25 us beyond the 1 us supply ramp | six strobes after the release | 12.25 us |
 | reset_input, gain_change, offset, gain, settle, step, model | reset state's operating point | 5.25 us | | |
 
+At tt, with the present netlist, the sine bench's output common mode lay 2.7 to
+3.2 mV below the input's from its first strobe read (6.2 mV at ff_hot), the current bench gave
+0.44714 mA, as the 5.25 us reset had, against 0.44721 mA from the reset state, and
+the psrr bench gave 70.04 dB at its worst seed (a lower bound, seed 15) against
+72.51 dB when it read samples 6 to 15. The stretch of 70 dB is met by 0.04 dB.
+
 The noise bench keeps the reset state's operating point, and the row
 `bench_reset_length` of `signoff/pending` still lists the benches that do not hold
 the minimum reset. The whole-stage start-up bench covers the minimum reset from

@@ -75,7 +75,45 @@ commit 7eb563a, the same as that of commit 02c80dd:
 | current | strobes 2 to 6 from the reset state's operating point, 6.25 us | strobes 1 to 5 from a settled start, 5.25 us |
 | psrr | samples 6 to 15, 15.25 us | samples 3 to 12 from a settled start, 12.25 us |
 
-The settled start is described in `doc/notes/bench-reset-length.md`. The
-whole-stage sine and start-up benches also moved to trapezoidal integration,
-which held against a converged run at every corner of their rows
+The settled start is described in `doc/notes/bench-reset-length.md`. The sine,
+start-up and psrr benches also moved to trapezoidal integration, which held against
+a converged run at every corner of their rows and at the worst psrr seed
 (`doc/notes/bench-integration-method.md`). The current bench keeps gear.
+
+The table gives the CPU time of one thread for each run of the present benches, from
+`signoff sim` on the working tree of commit 7eb563a with one to four runs of this
+kind and other work on the machine.
+
+| Bench | Method | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| sine, 10.25 us | trapezoidal | 309 s | 350 s | 351 s | 449 s |
+| sine, 10.25 us | gear | 325 s | | | |
+| startup, 12.25 us | trapezoidal | 435 s | 456 s | 416 s | 582 s |
+| current, 5.25 us | gear | 214 s | | | |
+| psrr, 20 seeds on the analog core | trapezoidal | 1128 s | | | |
+
+The eight whole-stage jobs of the CI run then take 3348 s, and with the current
+bench 3562 s (59 CPU-minutes). The other core benches took about 77 CPU-minutes
+in the CI run of 46 minutes that the design review records. With the psrr bench
+above (19), the spec phase needs about 155 CPU-minutes, which 8 cores run in about
+20 minutes. The longest single job (start-up at ff_hot, 582 s) is well under that.
+The rest of that CI run took 8 minutes, and the small configurations now run beside
+the large one, so the whole run should take about 25 to 28 minutes.
+
+Every bench runs slower in a full CI run than it did here. That CI run needed 58 to
+69 s a simulated microsecond for the sine bench with gear, where this machine
+needed 32, and 9.4 s a microsecond for a psrr seed with gear, against 6.1. At 1.5 to
+2 times the times above, the spec phase needs 24 to 29 minutes and the whole run
+32 to 37, so the run-time row can be closed only from the next CI log.
+
+## Progress of the main job
+
+The main job prints the simulated time every microsecond. The sine deck sets ten
+`stop when time > N us` breakpoints and resumes the transient after each. The
+first version deleted each breakpoint with `delete all`, which deletes the saved
+vectors as well. With the breakpoints deleted by their numbers, the deck took
+256 s at tt beside 260 s for the same deck without them, both started together,
+with the same figures and the strobes within 3 uV.
+
+`make main` with the present deck took 257 s at tt, on a machine with two other
+runs, and printed 0.0112% error, a 26.4 ns delay and a 31.14 ns strobe lead.

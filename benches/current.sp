@@ -16,6 +16,7 @@ Vsn sn 0 0.9
 .param vcmb_start=0.9
 .ic v(outp)=0.9 v(outn)=0.9 v(xdut.vcmfb)={vcmb_start}
 
+* Keep gear, because trapezoidal integration moved the dvdd current 1.7% off a converged run.
 .options method=gear
 
 .control

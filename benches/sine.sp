@@ -34,6 +34,7 @@ reset
 * Run the transient, printing the simulated time every microsecond
 * A stop stays met once its time has passed, so each is deleted by its number before the run resumes.
 * The stops are set before the saves so that they take the numbers 1 to 10, and no save is deleted.
+* ngspice reports the first pause as "Too many iterations without convergence" and then resumes.
 let mark = 1
 while mark <= 10
   let stop_time = mark * 1e-6

@@ -97,8 +97,10 @@ bench 3562 s (59 CPU-minutes). The other core benches took about 77 CPU-minutes
 in the CI run of 46 minutes that the design review records. With the psrr bench
 above (19), the spec phase needs about 155 CPU-minutes, which 8 cores run in about
 20 minutes. The longest single job (start-up at ff_hot, 582 s) is well under that.
-The rest of that CI run took 8 minutes, and the small configurations now run beside
-the large one, so the whole run should take about 25 to 28 minutes.
+The rest of that CI run took 8 minutes. The small configurations took 19 s (ota)
+and 6 s (cmfb) with `signoff run -j 2` here, so running them beside the large one
+saves less than half a minute of those, and the whole run should take about 28
+minutes.
 
 Every bench runs slower in a full CI run than it did here. That CI run needed 58 to
 69 s a simulated microsecond for the sine bench with gear, where this machine
@@ -113,7 +115,9 @@ The main job prints the simulated time every microsecond. The sine deck sets ten
 first version deleted each breakpoint with `delete all`, which deletes the saved
 vectors as well. With the breakpoints deleted by their numbers, the deck took
 256 s at tt beside 260 s for the same deck without them, both started together,
-with the same figures and the strobes within 3 uV.
+with the same figures and the strobes within 3 uV. ngspice reports the first
+pause as "Too many iterations without convergence", and the run then goes on as
+the comparison shows.
 
 `make main` with the present deck took 257 s at tt, on a machine with two other
 runs, and printed 0.0112% error, a 26.4 ns delay and a 31.14 ns strobe lead.

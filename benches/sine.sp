@@ -18,7 +18,7 @@ Vsn sn 0 sin(0.9 -0.075 125k 0 0)
 .ic v(outp)=0.9 v(outn)=0.9 v(xdut.vcmfb)={vcmb_start}
 
 * Trapezoidal integration gave the figures of gear with a quarter of the maximum step at every
-* corner of the sine rows, in about half the time (doc/notes/bench-integration-method.md).
+* corner of the sine rows, with 27% fewer time points (doc/notes/bench-integration-method.md).
 .options method=trap
 
 .control

@@ -41,7 +41,7 @@ Each cell gives the trapezoidal figure, then the converged one. The strobe colum
 | startup | ss_hot | 8 / 8 | 1 / 1 | 0.009 mV | 0.002 mV | 416 s | 648 s |
 | startup | ff_hot | 8 / 8 | 1 / 1 | 0.001 mV | 0.016 mV | 582 s | 806 s |
 
-Every figure lies within its tolerance at every corner, so both benches use trapezoidal integration. The largest differences were 0.0001% of 1.2 V in the sine error and 0.02 ns in the strobe lead. The sine bench with gear at its 2 ns step gave 0.0113%, 26.4 ns and 31.15 ns at tt in 325 s.
+Every figure lies within its tolerance at every corner, so both benches use trapezoidal integration. The largest differences were 0.0001% of 1.2 V in the sine error and 0.02 ns in the strobe lead. The sine bench with gear at its 2 ns step gave 0.0113%, 26.4 ns and 31.15 ns at tt in 325 s and 21962 time points, against 15954 time points with trapezoidal integration and 35845 converged. The converged start-up run at tt took 41299 time points, the trapezoidal one 18125.
 
 ## Supply current
 

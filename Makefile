@@ -10,7 +10,7 @@ PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 NETLISTS = $(foreach cell,$(LEAVES) core howcap,build/cells/$(cell).spice)
 CONFIG = signoff/howcap.toml
 
-.PHONY: all netlists clkgen clkgen-bench clkgen-flow layout pictures plots main model check test ci clean
+.PHONY: all netlists clkgen clkgen-bench clkgen-flow layout pictures plots main model source-sweep check test ci clean
 
 all: netlists clkgen layout main
 
@@ -87,6 +87,14 @@ main: netlists clkgen layout
 # Fit the behavioural model at the typical corner and compare it with the transistors
 model: netlists clkgen layout
 	signoff sim $(CONFIG) model --corner tt
+
+# Sweep the source resistance at each gain's worst corner, outside CI
+SWEEP_OUT ?= build/source-sweep
+SWEEP_JOBS ?= 1
+
+source-sweep: netlists clkgen layout
+	$(PYTHON) scripts/source_sweep.py --out $(SWEEP_OUT) --jobs $(SWEEP_JOBS) \
+	  --record doc/source-sweep.md --datasheet doc/datasheet.md
 
 # Unit tests of the measurement scripts
 check:

@@ -46,7 +46,8 @@ Ibias reference ibias 20u
 
 * Source resistance and ADC sampling capacitors
 * The source resistors are noiseless because their noise belongs to the source, not to the stage.
-Rsourcep sp inp 5k noisy=0
-Rsourcen sn inn 5k noisy=0
+.param rsource=5k
+Rsourcep sp inp {rsource} noisy=0
+Rsourcen sn inn {rsource} noisy=0
 Cadcp outp 0 2p
 Cadcn outn 0 2p

@@ -85,6 +85,11 @@ The mean current through each input pin is small in every mode, because X moves 
 
 A positive current flows from your source into the pin. Operation is the mean over samples 13 to 16 after a 5.25 us reset, which agrees with samples 9 to 12 within 0.1 nA, and reset is the mean over its last microsecond. The largest figures are taken over both pins, the four corners and two DC inputs (zero and the largest positive input of the gain, given in brackets). These figures come from `signoff sim signoff/plots/plots.toml input_current --corner tt,ss_cold,ss_hot,ff_hot --at gain=G --at vin=0,V` on commit 3165030 (24 runs), which simulates the analog core with the OTA and the CMFB extracted and the other blocks as schematics.
 
+### Source resistance
+
+<!-- source sweep begin -->
+<!-- source sweep end -->
+
 Push 20 uA into ibias from a source referred to avss. The bias block derives vbn, vbnc, vbp, vbpc, vicm and vcmb from it for the OTA, the CMFB and the switches.
 
 ## Reset and start-up

@@ -468,3 +468,120 @@ the design review of the Howcap plan and are numbered on from the list above.
        compensation. Noise in gain 2 is 120 to 128 uV at 125 C (CI run of commit 02c80dd).
      - Rows ``settling_modes`` and ``noise_modes``, every corner; the notes
        on the compensation plates and on gain 8's settling
+
+Review of the gain modes
+------------------------
+
+The stage with gains 2, 4 and 8 on commit 7eb563a, with every row met, was read
+as netlists (the mode switches, their drivers and the reset short in the switch
+block, the gain register of the clock generator and the plan of the capacitor
+array) and as waveforms of a gain change at tt, and the time of every bench
+was read from its CI log. Solver options were tried side by side on the
+whole-stage sine bench. The plan was then changed (Howcap architecture, Gain
+modes and Benches and run time), and a reviewer who had no part in the change
+read it against the specification and the built stage, with short simulations
+of a scratch copy (schematic OTA and CMFB, the bias of gain 8 raised by scaling
+the bias block's reference). The findings are recorded in the section "Review
+of the gain modes" of the design review of the Howcap plan and are numbered on
+from the list above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 8 34 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - The CI run takes 46 minutes against 30
+     - The stage's part of the run took 38 minutes. The eight whole-stage
+       jobs (sine 1178 to 1392 s, start-up 1020 to 1141 s a corner) held every
+       core for about 20 minutes, and 125 CPU-minutes of core benches followed
+       (psrr 48, offset 19). The sine bench reads 16 samples after 4 warm-up
+       samples, and the start-up bench reads 12 strobes after the release
+       where 6 decide both of its rows. ``.options bypass=1`` ran 21% faster
+       but moved the sine error from 0.0043% to 0.0288%, and KLU crawled.
+     - costs CI time
+     - Every record is cut to what its rows need and starts from a settled
+       state. Another integration method is used only where finding 45
+       allows it. The small configurations run beside the large one.
+     - The time of the next CI run, against the pending item
+       ``stage_runtime``. The shorter records are not built yet, so no run
+       covers this finding so far.
+   * - 42
+     - Gain 8 has the least margin of any mode, and its accuracy depends
+       steeply on the source
+     - Settle bench in gain 8: 0.074% at ss_hot and 0.038% at ss_cold against
+       0.1%, where gain 4 gives 0.0088%. The gain error at ss_hot (0.058%) is
+       the same incomplete settling, because every sample moves the 4 pF of
+       C1 through the source by the whole input. The switches and the array,
+       once drawn, add their parasitics to X and the outputs.
+     - costs margin
+     - A mode8 bit adds OTA current in gain 8 before those blocks are drawn.
+       The core fixture's source resistance is the parameter ``rsource``, and
+       ``make source-sweep`` finds, for each gain at its worst corner, the
+       largest source that keeps the gain error within 0.5% and the settling
+       within 0.1%, for the datasheet.
+     - Rows ``gain_error_modes`` and ``settling_modes`` in gain 8, every
+       corner, and the recorded source sweep. The sweep was run once on the
+       design without the speed-up, and is to be run again on the design
+       with it.
+   * - 43
+     - More current per device cannot speed up gain 8 at ss_hot
+     - Settle bench in gain 8 at ss_hot, schematic core, every mirror scaled:
+       0.065% unscaled, 0.049% at +12.5%, 0.041% at +25%, 0.039% at +37.5%,
+       0.041% at +50% and 0.063% at +75%. The PMOS stack keeps 53, 23 and
+       then 8 mV, the OTA's gain at full swing falls from 94.4 to 86.2 dB, and
+       the memory error grows from 0.012% to 0.020% of 1.2 V. Extracted, the
+       best would be near 0.048%.
+     - costs margin
+     - Parallel OTA units (sources, cascodes and sinks) switched in by mode8
+       keep the current density and headroom of gain 4. They are sized from a
+       settle sweep at ss_hot for 0.04%, and each output stack keeps 50 mV at
+       ss_hot in gain 8.
+     - The OTA bench's headroom figures in gain 8 and the settling rows, once
+       the units are built. Neither exists in the design reviewed here.
+   * - 44
+     - The shorter records alone do not bring the CI run within 30 minutes
+     - At 60 to 80 s a simulated microsecond, the sine bench (9 to 11 us)
+       takes 600 to 880 s and the start-up bench (12.25 us) 735 to 960 s. With
+       the psrr warm-up cut, the run still needs about 230 CPU-minutes, about
+       33 minutes on 8 cores.
+     - costs CI time
+     - The bench budgets are set from the measured rate, a cheaper
+       integration method is used where finding 45 allows it, and the
+       run-time item stays open until a CI log confirms the total.
+     - The time of the CI run. The pending item ``stage_runtime`` stays
+       open until then.
+   * - 45
+     - Agreement with gear at tt and one slow corner does not prove another
+       integration method
+     - On a small switched node (lvt switch, 5 kOhm source, 100 fF held,
+       2 ns maximum step, reltol 1e-4) trapezoidal and gear differed by
+       39 uV at tt, 207 uV at ss and 341 uV at ff, and gear itself was
+       421 uV from a converged run at ff. Supply rejection shows only with
+       mismatch. The core benches are converged at gear: gain 8's gain and
+       settle figures at ss_hot and ff_hot moved by at most 0.0001% with the
+       step quartered.
+     - check can't fail
+     - A bench changes its method only where its figures match a converged
+       run (maximum step quartered) at every corner that its rows use,
+       ff_hot included, and for supply rejection at the worst seed. The
+       comparison is recorded in the bench's note.
+     - The note of each bench that changes its method. No bench has changed
+       its method yet.
+   * - 46
+     - Six strobes after the release decide the start-up row only up to 10
+       samples
+     - The row needs a run of valid strobes after the first valid one, so a
+       stage first valid at sample 12, inside the limit of 20, would get no
+       figure from a six-strobe bench and fail.
+     - note
+     - None in the bench. A stage that needs more than two samples after the
+       release already fails the reset-to-valid row, and the datasheet states
+       what the start-up bench can decide.
+     - Rows ``startup`` and ``reset_to_valid``, and the datasheet's test
+       conditions

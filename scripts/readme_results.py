@@ -356,10 +356,18 @@ def modes_block(checkout, commit):
             # Keep the first of equal figures, so the corner follows the file's order
             value, corner = min(found, key=lambda figure: margin(base, figure[0]))
             cells.append(f"{value:.5g} ({corner})")
-        bench = modes["figure"].split(".")[0]
-        if bench not in sources:
-            sources[bench] = FIXED_SOURCES.get(bench) or bench_source(spec_folder, bench)
-        cells.append(sources[bench])
+        benches = [spec["figure"].split(".")[0] for spec in (base, modes)]
+        for bench in benches:
+            if bench not in sources:
+                sources[bench] = FIXED_SOURCES.get(bench) or bench_source(spec_folder, bench)
+
+        # Name both sources where gain 4 comes from another bench, such as the whole stage
+        base_source, modes_source = (sources[bench] for bench in benches)
+        if base_source == modes_source:
+            cells.append(modes_source)
+        else:
+            cells.append(f"Gain 4: {base_source[0].lower() + base_source[1:]}. "
+                         f"Gains 2 and 8: {modes_source[0].lower() + modes_source[1:]}")
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 

@@ -5,8 +5,8 @@ import concurrent.futures
 import csv
 import datetime
 import io
-import math
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -207,9 +207,13 @@ def clear_runs(folder):
 
 def collect(folder, run=False, jobs=1):
     """Choose each gain's worst corner at 5 kOhm and sweep the source there."""
+
+    # Run every gain at every corner with the nominal source
     if run:
         run_points(folder, [(bench, gain, corner, NOMINAL) for gain in GAINS for corner in CORNERS
                             for bench in BENCHES], jobs)
+
+    # Pick each gain's worst corner from those figures
     modes = {}
     for gain in GAINS:
         by_corner = {}
@@ -223,11 +227,13 @@ def collect(folder, run=False, jobs=1):
                     reasons.append(f"{run_name(bench, gain, corner, NOMINAL)}: {reason}")
         modes[gain] = {"corners": by_corner, "worst": worst_corner(by_corner), "reasons": reasons}
 
-    # Every point at 5 kOhm of the worst corner was run above
+    # Sweep the source at the worst corners, whose 5 kOhm points were run above
     if run:
         run_points(folder, [(bench, gain, modes[gain]["worst"], source) for gain in GAINS
                             if modes[gain]["worst"] for source in SOURCES if source != NOMINAL
                             for bench in BENCHES], jobs)
+
+    # Read the sweep
     for gain, mode in modes.items():
         mode["sources"] = {}
         if mode["worst"] is None:
@@ -272,12 +278,12 @@ def largest_text(mode):
         first = verdict(mode["sources"][SOURCES[0]])
         return f"below {kohm_text(SOURCES[0])} kOhm ({first} at {kohm_text(SOURCES[0])} kOhm)"
     if mode["largest"] == SOURCES[-1]:
-        return f"{kohm_text(mode['largest'])} kOhm or more"
+        return f"{kohm_text(mode['largest'])} kOhm, the largest swept"
     return f"{kohm_text(mode['largest'])} kOhm"
 
 
 def summary_table(modes):
-    lines = ["| Gain | Worst corner | Largest source for 0.5% gain error and 0.1% settling |",
+    lines = ["| Gain | Worst corner | Largest source within 0.5% gain error and 0.1% settling |",
              "|---|---|---|"]
     for gain, mode in modes.items():
         lines.append(f"| {gain} | {mode['worst'] or 'undecided'} | {largest_text(mode)} |")
@@ -401,6 +407,7 @@ def main():
         parser.error("--jobs must be at least 1")
     folder = os.path.abspath(arguments.out)
     try:
+        # Read the runs of an earlier sweep, or make new ones
         if arguments.no_run:
             state = read_state(folder)
             modes = collect(folder)
@@ -415,6 +422,8 @@ def main():
             state["minutes"] = (time.monotonic() - start) / 60
             with open(os.path.join(folder, STATE), "w", encoding="utf-8") as handle:
                 json.dump(state, handle)
+
+        # Write the record and the datasheet's block, or neither
         source = netlist_source(folder, modes)
         text = record(modes, folder, state, source)
         updated = None
@@ -432,6 +441,8 @@ def main():
     except SweepError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+
+    # Fail the sweep when a run gave no figure
     missing = [reason for mode in modes.values() for reason in mode["reasons"]]
     if missing:
         print(f"source_sweep: {len(missing)} runs gave no figure", file=sys.stderr)

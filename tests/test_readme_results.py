@@ -249,6 +249,25 @@ class ResultsTest(unittest.TestCase):
         self.assertTrue(self.read("doc/datasheet.md").endswith("<!-- modes end -->\n\n## Area\n"))
         self.assertNotIn("Gain 2", self.read("README.md"))
 
+    def test_modes_row_from_another_bench(self):
+        print("modes: a gain-4 row from the whole stage and its gains 2 and 8 from the core name both sources")
+        spec = "build/signoff/howcap/spec"
+        append("supply.toml", self.checkout, "signoff/howcap.toml")
+        append("supply.table.md", self.checkout, f"{spec}/table.md")
+        append("supply.values.csv", self.checkout, f"{spec}/values.csv")
+        copy("gain.cells.spice", self.checkout, f"{spec}/current/tt/cells.spice")
+        for gain in ["2.0", "8.0"]:
+            copy("loop_dm.cells.spice", self.checkout, f"{spec}/current_core/tt_gain_{gain}/cells.spice")
+        self.git("commit", "-q", "-am", "Add the supply rows")
+        result = self.run_script()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(self.modes()[-1], "| Analog supply current in operation, typical | at most 1 | mA "
+                         "| 0.43 (tt) | 0.44721 (tt) | 0.61 (tt) | Gain 4: extracted layout (ota, cmfb), "
+                         "schematic (bias, switches) and sky130_fd_sc_hd cells. Gains 2 and 8: extracted "
+                         "layout (ota, cmfb) and schematic (bias) |")
+        self.assertIn(f"| {GAIN_ERROR} | at most 0.5 | % | 0.0741 (ss_hot) | 0.0006 (ss_hot) | 0.31255 (ff_hot) "
+                      f"| {EXTRACTED} |", self.modes())
+
     def test_modes_base_row_at_other_gain(self):
         print("modes: a gain-8 point of a gain-4 row stays out of the gain-4 cell")
         values = "build/signoff/howcap/spec/values.csv"

@@ -88,10 +88,11 @@ You need the SKY130A PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the schematics into `build/cells/`, synthesises the clock generator onto sky130_fd_sc_hd into `build/clkgen/`, draws the OTA and the CMFB into `build/layout/`, and runs the sine bench at the typical corner, printing its figures |
+| `make` | Netlists the schematics into `build/cells/`, synthesises the clock generator onto sky130_fd_sc_hd into `build/clkgen/`, draws the OTA and the CMFB into `build/layout/`, and runs the sine bench at the typical corner, printing its figures. Its run time has not been measured yet and will be given here |
 | `make model` | Fits the behavioural model at the typical corner and prints its error against the transistors on the ramp and its SNDR |
 | `make clkgen-bench` | Runs the clock generator's self-checking testbench and reset test in Icarus on the RTL and on the synthesised gate netlist, printing `bench_failures` and `reset_unknowns` |
 | `make clkgen-flow` | Takes `rtl/clkgen.sv` through the stock OpenROAD flow for sky130hd in `build/clkgen_flow/`, times the routed block at the slow and fast corners with a 5% derate, and prints `route_violations`, `setup_slack_ns` and `hold_slack_ns` |
+| `make source-sweep` | Runs the gain and settle benches of each gain at the four corners with a 5 kOhm source, takes each gain's worst corner from those figures, sweeps the source there over 1, 2, 5, 10 and 20 kOhm, and writes `doc/source-sweep.md` and the datasheet's source-resistance table. `SWEEP_JOBS=N` runs N simulations at a time and `SWEEP_OUT` names the folder of the runs (default `build/source-sweep/`). CI does not run it |
 | `make plots` | Runs the plot benches at the typical corner and redraws the datasheet's plots in `doc/`, with matplotlib in a virtual environment under `build/` |
 | `scripts/readme_results.py` | Writes the results table of the last whole sign-off run, with the source of each figure, into this README and the datasheet, and the table of each gain's worst figures into the datasheet (`--run` names another checkout that holds the run) |
 | `make test` | Runs `.ci/run`: installs what the build uses, builds from source, runs the script tests and `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and ends with a line `N passed, N failed` |
@@ -99,6 +100,12 @@ You need the SKY130A PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice
 ## Sign-off
 
 `signoff` is a tool that this project needs and does not contain. It judges every row of the specification from the project's own benches at the corners of the locked limits file, and its last line is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off. While you design, `signoff sim signoff/howcap.toml BENCH --corner tt` runs one bench at one corner.
+
+## Source resistance and supply current
+
+The stage and core benches above drive the input through 5 kOhm on each side. Because each sample moves the input capacitors through the source by the whole input, settling and gain error grow with the source resistance, most of all in gain 8. The datasheet gives, for each gain, the largest source of a sweep from 1 to 20 kOhm up to which the gain error stays within 0.5% and the settling within 0.1% at that gain's worst corner, from `make source-sweep` (record in `doc/source-sweep.md`). The sweep there was run before gain 8's added OTA units and will be run again on the design with them.
+
+The supply current of gain 4 is the row "Analog supply current in operation, typical" above. That of gains 2 and 8 will come from the row `supply_current_modes` on the analog core at tt, which is not yet part of the sign-off run.
 
 ## Ports
 
@@ -141,13 +148,15 @@ The ADC must sample on the fall of `sample`. The loop stays closed through C2 un
 | `model/` | The real-number model `howcap_model.sv` of the stage and its testbench |
 | `flow/clkgen/` | The stock-flow configuration, constraints and timing script of the clock generator |
 | `benches/` | ngspice decks, one a row bench, the stage and core fixtures they include, and the datasheet's plot decks in `benches/plots/` |
-| `scripts/` | Measurement scripts of the sine, psrr and noise benches, the gate-netlist writer and small generators |
+| `scripts/` | Measurement scripts of the sine, psrr and noise benches, the source sweep, the gate-netlist writer and small generators |
 | `signoff/` | The sign-off configuration, the copy of the locked limits and the pending list, and in `signoff/plots/` the configuration of the plot benches, which CI does not run |
 | `tests/` | Tests of the scripts, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | The datasheet and its plots, the design review table, the crossing runs, the clock generator checks, the layout pictures and notes on each design failure met |
+| `doc/` | The datasheet and its plots, the design review table, the crossing runs, the source sweep's record, the clock generator checks, the layout pictures and notes on each design failure met |
 
 The sine, psrr and noise benches run a script after ngspice: the sine bench fits one constant delay between four times the input and the output (searched from 0 to 100 ns and held to 50 ns by its own row), the psrr bench takes the DFT of one ripple period of output samples, and the noise bench integrates the phase-1 charge noise of X and the phase-2 output noise over 1 kHz to 10 GHz. Noise is an estimate from `.noise`, because ngspice has no periodic noise analysis.
 
 The model bench is a script (`scripts/model_bench.py`) that simulates the analog core at the corner through signoff's models and cells, with the same pulse phases as the offset bench. For each of gains 4, 2 and 8 it fits the gain and offset from three held inputs (plus and minus 0.5/gain V and zero, three samples each) and the time constant from a 1.2 V output step in the same deck, and it fits the supply transfer from the psrr bench's deck and the input-referred noise from the noise bench's deck and script at gain 4. The model (`model/howcap_model.sv`, run in Icarus with the project's clock generator) takes gain1 and gain0 as the stage does and uses the parameters of the mode that the clock generator's mode bits select. It then follows a 32-step ramp over the input range of gain 4, and of gain 8, with the input that the transistors saw at each strobe, with its noise off because ngspice's devices make no noise in a transient, and runs alone with its noise on for 4096 samples of a 1 kHz sine at 0.3 V peak-to-peak, whose SNDR comes from a sine fitted at the known frequency. The step bench times the 10% and 1% error crossings of a 1.2 V output step in phase 2, which leaves the slewing out of the time constant.
 
 The sine, start-up and current benches run the whole stage with the clock generator as kit-cell transistors. Every other bench uses the analog core alone and drives the five phases and the two mode bits from pulse sources with the clock generator's measured timing into the real phase drivers, which keeps the 20-seed runs and the per-mode runs short. The loop benches do the same with their own pulse sources, and break the loop at the OTA outputs. The benches of gains 2 and 8 are the same decks run with `--at gain=2` or `--at gain=8`, and the gain-change bench steps the mode bits through the six changes among 2, 4 and 8 at the edge that begins cycle 2.
+
+Every bench starts from the reset state. The start-up, offset, reset_input and gain_change benches, which judge reset and the first samples after it, hold rst_n low for the full minimum reset of 5.25 us, as do the gain, settle and step benches. The sine, current, psrr and noise benches start from the reset state's operating point with a reset of 250 ns and read later samples. The start-up row needs a run of valid outputs within the strobes that its bench reads after the release of rst_n: six strobes, to which the bench is to be shortened, decide it up to 10 samples from power-up, and the present twelve up to 16, and a stage that needs more than two samples after the release already fails the reset-to-valid row.

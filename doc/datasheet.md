@@ -37,6 +37,20 @@ Every figure in this datasheet was simulated under these conditions unless its r
 | Corners | tt (1.8 V, 27 C), ss_cold (ss, high R and C, 1.62 V, -40 C), ss_hot (ss, high R and C, 1.62 V, 125 C), ff_hot (ff, low R and C, 1.98 V, 125 C) |
 | Mismatch | 20 fixed seeds at tt |
 
+### Test conditions
+
+The sine, start-up and current benches simulate the whole stage with the clock generator as kit-cell transistors. The other benches simulate the analog core and drive its five phases and two mode bits from pulse sources with the clock generator's measured timing, into the real phase drivers.
+
+Every bench starts from the reset state. The benches that judge reset itself or the first samples after it hold rst_n low for the full minimum reset of 5.25 us, as you must. The sine, current, psrr and noise benches start from the reset state's operating point with a reset of 250 ns and read their figures from later samples, which keeps the whole-stage runs within the time of a CI run.
+
+| Reset at the start of the run | Benches |
+|---|---|
+| 5.25 us after the supplies settle | startup (supplies ramped from 0 in 1 us first), offset, reset_input, gain_change, gain, settle, step and the model's gain and ramp runs |
+| 250 ns from the reset state's operating point | sine, current, psrr, noise |
+| 500 ns from the reset state's operating point | loop_dm, loop_cm |
+
+The start-up row counts the sample periods from power-up to the first of a run of valid outputs, so the start-up bench can give a figure only if that run lies within the strobes that it reads after the release of rst_n. Six strobes after the release, to which the start-up bench is to be shortened, decide the row up to 10 samples from power-up, inside its limit of 20. The present bench reads twelve strobes, which decide it up to 16. A stage that needs more than two samples after the release already fails the reset-to-valid row, so no stage that passes that row is left undecided by the start-up bench.
+
 ## Gain modes
 
 The gain is the ratio of the capacitance on the input plate R to the capacitance on the feedback plate Q. Gain 4 uses C1a (four units) and C2a (one unit), exactly the capacitors of the specification. Gain 2 adds C2b (one unit) on the feedback side, and gain 8 adds C1b (four units) on the input side. A unit that the selected gain does not use is switched off X, and both its plates are held on vicm, so it neither loads X nor carries charge into it when its mode returns. Gain 2 also switches 1.1 pF from each output to avss to keep its loop margins. Outside gain 2 both plates of that capacitor sit on the output.
@@ -55,6 +69,10 @@ In every mode the full-scale output is 1.2 V peak-to-peak differential. Code 11 
 You can change gain1 and gain0 at any time. The clock generator registers the pins at the rising clock edge that begins cycle 0 of a sample, and applies the registered code to the mode switches at the edge that begins cycle 2 of the same sample, when R and Q have sat on vicm for two cycles. While rst_n is low, both registers load at every rising edge. A pin change is therefore applied at cycle 2 of the first sample whose cycle 0 comes after it, and the first sample at the new gain is the one after that. Discard the sample in which the mode switches change.
 
 The first sample at the new gain is within 0.1% of 1.2 V of a later sample with the same input for each of the six changes among gains 2, 4 and 8, each made from a full-scale output of the old gain (row "First sample after each of the six changes" in the results).
+
+### Supply current
+
+The analog supply current is 0.447 mA at tt in gain 4 (whole stage, row "Analog supply current in operation, typical" of the CI run of commit 02c80dd in the results). The supply current of gains 2 and 8 will come from the row `supply_current_modes`, which simulates the analog core at tt in each of those gains, and `scripts/readme_results.py` then writes it into the table of each gain's worst figures under Results. That row is not yet part of the sign-off run, so this datasheet gives no figure for gains 2 and 8.
 
 ## Clocking
 
@@ -86,6 +104,10 @@ The mean current through each input pin is small in every mode, because X moves 
 A positive current flows from your source into the pin. Operation is the mean over samples 13 to 16 after a 5.25 us reset, which agrees with samples 9 to 12 within 0.1 nA, and reset is the mean over its last microsecond. The largest figures are taken over both pins, the four corners and two DC inputs (zero and the largest positive input of the gain, given in brackets). These figures come from `signoff sim signoff/plots/plots.toml input_current --corner tt,ss_cold,ss_hot,ff_hot --at gain=G --at vin=0,V` on commit 3165030 (24 runs), which simulates the analog core with the OTA and the CMFB extracted and the other blocks as schematics.
 
 ### Source resistance
+
+Every sample moves the input capacitors (2 pF a side, 4 pF in gain 8) through your source by the whole input, so the output settles more slowly and the gain error grows as the source resistance grows. The figures of this datasheet hold for 5 kOhm. The table below gives, for each gain, the largest source resistance of a sweep (1, 2, 5, 10 and 20 kOhm on each side) up to which the gain error stays within 0.5% and the settling within 0.1% of 1.2 V, at the worst of the four corners for that gain. The worst corner of each gain is the one whose gain error or settling at 5 kOhm comes nearest its limit. `make source-sweep` runs the sweep outside CI and writes the table and its record, `doc/source-sweep.md`, which gives every point and every failure.
+
+The run below was made before gain 8's added OTA units, so its figures are not final, and the sweep will be run again on the design with them.
 
 <!-- source sweep begin -->
 <!-- source sweep end -->
@@ -155,9 +177,9 @@ The OTA and the CMFB are drawn, and the clock generator is placed and routed by 
 | OTA | 4775.1 | Drawn. `ota.area_um2` of `signoff run signoff/ota.toml` in the CI run of commit 02c80dd |
 | CMFB | 2103.7 | Drawn. `cmfb.area_um2` of `signoff run signoff/cmfb.toml` in the same run |
 | Capacitor array | about 14010 (estimate) | Not drawn. The 6 x 8 grid of the array's schematic, cap_mim_m3_1 units of 15.66 x 15.66 um (22 in use, 26 dummies), capm edges 1.6 um apart as in the OTA, and 0.2 um of bottom plate around the array |
-| Clock generator | 1600 | Placed and routed. The 40 x 40 um core of the stock flow in the `clkgen_flow` bench (`signoff sim signoff/howcap.toml clkgen_flow` on commit c602c97, before the gain register was added), which then held 554.3 um2 of cells. The flow's 60 x 60 um die only makes room for its power ring |
+| Clock generator | 1506.4 | Placed and routed by the stock OpenROAD flow. The placed core area (`finish__design__core__area` of the flow's final report) of `make clkgen-flow` on commit 7eb563a (2026-12-25), with the gain register. The core holds 843.3 um2 of cells after routing, tap cells and buffers included and fill cells left out (56% utilization). The flow's 60 x 60 um die only makes room for its power ring |
 | Bias generator, switches | not estimated | Not drawn. The switches contain gain 2's two 1.1 pF compensation capacitors (543 um2 each) |
-| Whole stage | at least 22490 (estimate) | Sum of the four figures above, without the bias generator, the switches, wiring and spacing |
+| Whole stage | at least 22395 (estimate) | Sum of the four figures above, without the bias generator, the switches, wiring and spacing |
 
 ## Results
 

@@ -110,6 +110,13 @@ Every sample moves the input capacitors (2 pF a side, 4 pF in gain 8) through yo
 The run below was made before gain 8's added OTA units, so its figures are not final, and the sweep will be run again on the design with them.
 
 <!-- source sweep begin -->
+These figures come from `make source-sweep` on commit 2f4cfd6 (2026-12-25 05:25 UTC), whose record `doc/source-sweep.md` gives every point. The runs simulate the analog core from extracted layout (ota, cmfb) and schematic (bias, switches, caparray). This block is written by `scripts/source_sweep.py`.
+
+| Gain | Worst corner | Largest source within 0.5% gain error and 0.1% settling |
+|---|---|---|
+| 2 | ss_hot | 20 kOhm, the largest swept |
+| 4 | ss_hot | 20 kOhm, the largest swept |
+| 8 | ss_hot | 5 kOhm |
 <!-- source sweep end -->
 
 Push 20 uA into ibias from a source referred to avss. The bias block derives vbn, vbnc, vbp, vbpc, vicm and vcmb from it for the OTA, the CMFB and the switches.

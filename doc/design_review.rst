@@ -528,8 +528,8 @@ from the list above.
      - Rows ``gain_error_modes`` and ``settling_modes`` in gain 8, every
        corner, and the recorded source sweep. The sweep was run once on the
        design without the speed-up (commit 2f4cfd6): gain 8 keeps both limits
-       up to 5 kOhm at ss_hot, and its settling error is 0.29% at 10 kOhm. It is to be
-       run again on the design with the speed-up.
+       up to 5 kOhm at ss_hot, and its settling error is 0.29% at 10 kOhm. It
+       is to be run again on the design with the speed-up.
    * - 43
      - More current per device cannot speed up gain 8 at ss_hot
      - Settle bench in gain 8 at ss_hot, schematic core, every mirror scaled:

@@ -34,6 +34,33 @@ SWEEP_FIGURES = {
 }
 WORST = {2: "ss_hot", 4: "ss_hot", 8: "ss_hot"}
 
+# A stand-in for signoff sim that writes a run folder as signoff does, with figures from a formula
+FAKE_SIGNOFF = """#!{python}
+import os, shutil, sys, time
+arguments = sys.argv[1:]
+bench = arguments[2]
+corner = arguments[arguments.index("--corner") + 1]
+out = arguments[arguments.index("--out") + 1]
+settings = dict(arguments[index + 1].split("=") for index, word in enumerate(arguments) if word == "--at")
+gain, source = int(settings["gain"]), settings["rsource"]
+running = os.path.join(os.path.dirname(out), "running")
+os.makedirs(running, exist_ok=True)
+marker = os.path.join(running, os.path.basename(out))
+open(marker, "w").close()
+with open(os.path.join(os.path.dirname(out), "overlap.log"), "a") as handle:
+    handle.write(f"{{len(os.listdir(running))}}\\n")
+time.sleep(0.05)
+scale = gain * (float(source.rstrip("k")) / 5) ** 2 * (2 if corner == "ss_hot" else 1)
+value = (1e-4 if bench == "gain" else 1e-3) * scale
+row = "gain_error" if bench == "gain" else "settling"
+point = os.path.join(out, "spec", bench, f"{{corner}}_gain_{{gain:.1f}}_rsource_{{source}}")
+os.makedirs(point)
+shutil.copy({cells!r}, os.path.join(point, "cells.spice"))
+with open(os.path.join(out, "spec", "values.csv"), "w") as handle:
+    handle.write(f"row,where,value,unit,netlist\\n{{row}},{{corner}} gain={{gain:.1f}} rsource={{source}},{{value:.6g}},%,schematic\\n")
+os.remove(marker)
+"""
+
 
 class SweepTest(unittest.TestCase):
     def setUp(self):
@@ -210,6 +237,29 @@ class SweepTest(unittest.TestCase):
         self.assertIn("has no source sweep markers", result.stderr)
         self.assertEqual(self.read(self.datasheet), before)
         self.assertFalse(os.path.exists(self.record))
+
+    def test_runs_in_parallel(self):
+        print("sweep: two jobs at a time through a stand-in for signoff, with a known answer")
+        tools = os.path.join(self.folder.name, "tools")
+        os.makedirs(tools)
+        with open(os.path.join(tools, "signoff"), "w", encoding="utf-8") as handle:
+            handle.write(FAKE_SIGNOFF.format(python=sys.executable, cells=CELLS))
+        os.chmod(os.path.join(tools, "signoff"), 0o755)
+        shutil.rmtree(self.out)
+        environment = dict(os.environ, PATH=tools + os.pathsep + os.environ["PATH"])
+        result = subprocess.run([sys.executable, SCRIPT, "--jobs", "2", "--out", self.out, "--record",
+                                 self.record, "--datasheet", self.datasheet], capture_output=True, text=True,
+                                env=environment)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("24 runs, 2 at a time", result.stdout)
+        self.assertRegex(result.stdout, r"\d+/24 settle gain 8 ss_hot 20k: 0.256 \(exit 0")
+        self.assertEqual(self.summary(), {2: ("ss_hot", "20 kOhm, the largest swept"), 4: ("ss_hot", "10 kOhm"),
+                                          8: ("ss_hot", "10 kOhm")})
+        with open(os.path.join(self.out, "overlap.log"), encoding="utf-8") as handle:
+            counts = [int(line) for line in handle]
+        self.assertEqual(len(counts), 48)
+        self.assertEqual(max(counts), 2)
+        self.assertIn("with 2 at a time", self.read(self.record))
 
 
 if __name__ == "__main__":

@@ -103,6 +103,8 @@ The mean current through each input pin is small in every mode, because X moves 
 
 A positive current flows from your source into the pin. Operation is the mean over samples 13 to 16 after a 5.25 us reset, which agrees with samples 9 to 12 within 0.1 nA, and reset is the mean over its last microsecond. The largest figures are taken over both pins, the four corners and two DC inputs (zero and the largest positive input of the gain, given in brackets). These figures come from `signoff sim signoff/plots/plots.toml input_current --corner tt,ss_cold,ss_hot,ff_hot --at gain=G --at vin=0,V` on commit 3165030 (24 runs), which simulates the analog core with the OTA and the CMFB extracted and the other blocks as schematics.
 
+Push 20 uA into ibias from a source referred to avss. The bias block derives vbn, vbnc, vbp, vbpc, vicm and vcmb from it for the OTA, the CMFB and the switches.
+
 ### Source resistance
 
 Every sample moves the input capacitors (2 pF a side, 4 pF in gain 8) through your source by the whole input, so the output settles more slowly and the gain error grows as the source resistance grows. The figures of this datasheet hold for 5 kOhm. The table below gives, for each gain, the largest source resistance of a sweep (1, 2, 5, 10 and 20 kOhm on each side) up to which the gain error stays within 0.5% and the settling within 0.1% of 1.2 V, at the worst of the four corners for that gain. The worst corner of each gain is the one whose gain error or settling at 5 kOhm comes nearest its limit. `make source-sweep` runs the sweep outside CI and writes the table and its record, `doc/source-sweep.md`, which gives every point and every failure.
@@ -118,8 +120,6 @@ These figures come from `make source-sweep` on commit 2f4cfd6 (2026-12-25 05:25 
 | 4 | ss_hot | 20 kOhm, the largest swept |
 | 8 | ss_hot | 5 kOhm |
 <!-- source sweep end -->
-
-Push 20 uA into ibias from a source referred to avss. The bias block derives vbn, vbnc, vbp, vbpc, vicm and vcmb from it for the OTA, the CMFB and the switches.
 
 ## Reset and start-up
 

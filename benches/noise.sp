@@ -26,7 +26,10 @@ Sxp xdcp xswp dcpath 0 dcpath_switch
 Sxn xdcn xswn dcpath 0 dcpath_switch
 Lxp xswp xp 1e9
 Lxn xswn xn 1e9
-Bcmfb cmfbdc 0 v = v(xdut.vcmb) + (v(outp) + v(outn)) / 2 - (v(inp) + v(inn)) / 2
+* In phase 1 the refresh capacitors are away and the sense capacitors alone hold vcmfb, so the
+* output common mode sits off the phase-2 law. cmshift carries that offset from the transient.
+Vcmshift cmshift 0 dc 0
+Bcmfb cmfbdc 0 v = v(xdut.vcmb) + (v(outp) + v(outn)) / 2 - (v(inp) + v(inn)) / 2 + v(cmshift)
 Scmfb cmfbdc cmfbsw dcpath 0 dcpath_switch
 Lcmfb cmfbsw vcmfb 1e9
 
@@ -54,7 +57,7 @@ Bcharge charge 0 v = v(weightx) * (v(xp) - v(xn)) - (v(xdut.rp) - v(xdut.rn)) - 
 .control
 set num_threads=1
 let nominal = @vgain[dc]
-save v(xp) v(xn) v(outp) v(outn) v(vcmfb) v(xdut.pp) v(xdut.pn)
+save v(xp) v(xn) v(outp) v(outn) v(vcmfb) v(xdut.pp) v(xdut.pn) v(xdut.vcmb) v(inp) v(inn)
 tran 0.5n 8.22u 0 2n
 
 * Read the eighth sample before phi1a opens, in cycle 6 with P open, and at the strobe
@@ -64,6 +67,9 @@ let xn_0 = -1e3
 let outp_0 = -1e3
 let outn_0 = -1e3
 let cmfb_0 = -1e3
+let vcmb_0 = -1e3
+let inp_0 = -1e3
+let inn_0 = -1e3
 let xp_1 = -1e3
 let xn_1 = -1e3
 let outp_1 = -1e3
@@ -83,6 +89,9 @@ meas tran xn_0 find v(xn) at=7.650u
 meas tran outp_0 find v(outp) at=7.650u
 meas tran outn_0 find v(outn) at=7.650u
 meas tran cmfb_0 find v(vcmfb) at=7.650u
+meas tran vcmb_0 find v(xdut.vcmb) at=7.650u
+meas tran inp_0 find v(inp) at=7.650u
+meas tran inn_0 find v(inn) at=7.650u
 meas tran xp_1 find v(xp) at=7.680u
 meas tran xn_1 find v(xn) at=7.680u
 meas tran outp_1 find v(outp) at=7.680u
@@ -97,7 +106,10 @@ meas tran pp_1 find v(xdut.pp) at=7.680u
 meas tran pn_1 find v(xdut.pn) at=7.680u
 meas tran pp_2 find v(xdut.pp) at=8.1878u
 meas tran pn_2 find v(xdut.pn) at=8.1878u
-let read = vector(19)
+let read = vector(22)
+let read[19] = vcmb_0
+let read[20] = inp_0
+let read[21] = inn_0
 let read[0] = xp_0
 let read[1] = xn_0
 let read[2] = outp_0
@@ -124,6 +136,9 @@ end
 let common_0 = (xp_0 + xn_0) / 2
 let common_1 = (xp_1 + xn_1) / 2
 let common_2 = (xp_2 + xn_2) / 2
+let cmshift_0 = cmfb_0 - vcmb_0 - (outp_0 + outn_0) / 2 + (inp_0 + inn_0) / 2
+echo "phase 1 cmfb offset: $&cmshift_0"
+set cmshift_0 = "$&cmshift_0"
 set xp_0 = "$&xp_0"
 set xn_0 = "$&xn_0"
 set outp_0 = "$&outp_0"
@@ -253,6 +268,7 @@ alter vunit2a dc = 0
 alter vunit2h dc = 0
 alter vxcm dc = $common_0
 alter vpdcpath dc = 0
+alter vcmshift dc = $cmshift_0
 
 * Shunt every node to ground, trying 1e11, 1e10 and 1e9 Ohm in turn
 * Gmin and source stepping miss at some corners and then fall back on a false point, so the first

@@ -1,4 +1,5 @@
 OTA open-loop gain, bandwidth and output swing
+.param gain=4
 
 * Bias block, which is not a listed cell of the OTA's own configuration
 .include build/cells/bias.spice
@@ -31,7 +32,33 @@ ecm cmdrive vcmb vol='0.5*(v(outp)+v(outn))-v(target_cm)'
 lchoke_cm cmdrive vcmfb 1G
 chold_cm vcmfb 0 1
 
-xota avdd avss xp xn outp outn vcmfb vbn vbnc vbp vbpc ota
+* Mode bit from the bench's gain, on the digital supply
+vmode8 mode8 0 {dvdd * (gain == 8)}
+
+xota avdd avss xp xn outp outn vcmfb vbn vbnc vbp vbpc mode8 ota
+
+* Replicas of the output-stack devices, one finger each
+* Each replica's terminals follow the OTA's own nodes, so it has the bias of the device it copies, and
+* its vdsat can be read by name from an extracted netlist too. It runs from a supply of its own.
+vreplica replica_avdd 0 {vdd}
+esource_gate source_gate 0 vol='v(vbp)'
+esource_drain source_drain 0 vol='v(xota.foldp)'
+xsource_replica source_drain source_gate replica_avdd replica_avdd sky130_fd_pr__pfet_01v8
++ w=31.25 l=1 ad=9.0625 as=9.0625 pd=63.08 ps=63.08
+epcascode_source pcascode_source 0 vol='v(xota.foldp)'
+epcascode_gate pcascode_gate 0 vol='v(xota.pgatep)'
+epcascode_drain pcascode_drain 0 vol='v(outp)'
+xpcascode_replica pcascode_drain pcascode_gate pcascode_source replica_avdd sky130_fd_pr__pfet_01v8
++ w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+encascode_drain ncascode_drain 0 vol='v(outn)'
+encascode_gate ncascode_gate 0 vol='v(xota.ngaten)'
+encascode_source ncascode_source 0 vol='v(xota.sinkn)'
+xncascode_replica ncascode_drain ncascode_gate ncascode_source 0 sky130_fd_pr__nfet_01v8
++ w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+esink_gate sink_gate 0 vol='v(vcmfb)'
+esink_drain sink_drain 0 vol='v(xota.sinkn)'
+xsink_replica sink_drain sink_gate 0 0 sky130_fd_pr__nfet_01v8
++ w=3.6 l=2.4 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
 * Output loads
 cload_p outp 0 4.1p
@@ -92,6 +119,33 @@ alter vtarget_dm 0.6
 ac lin 1 1 1
 let gain_swing_db = db(v(outp) - v(outn))
 echo "gain_swing_db = $&gain_swing_db"
+
+* Headroom of the output stacks at full swing
+* Each device's margin is its Vds less its vdsat. outp at 1.2 V loads the PMOS stack of side p, and
+* outn at 0.6 V the NMOS stack of side n. A stack's headroom is the smaller margin of its two devices.
+op
+let source_mv = 1000 * (v(avdd) - v(xota.foldp) - abs(@m.xsource_replica.msky130_fd_pr__pfet_01v8[vdsat]))
+let pcascode_mv = 1000 * (v(xota.foldp) - v(outp) - abs(@m.xpcascode_replica.msky130_fd_pr__pfet_01v8[vdsat]))
+let ncascode_mv = 1000 * (v(outn) - v(xota.sinkn) - abs(@m.xncascode_replica.msky130_fd_pr__nfet_01v8[vdsat]))
+let sink_mv = 1000 * (v(xota.sinkn) - abs(@m.xsink_replica.msky130_fd_pr__nfet_01v8[vdsat]))
+let headroom_p_mv = source_mv
+if pcascode_mv < headroom_p_mv
+  let headroom_p_mv = pcascode_mv
+end
+let headroom_n_mv = sink_mv
+if ncascode_mv < headroom_n_mv
+  let headroom_n_mv = ncascode_mv
+end
+let outp_v = v(outp)
+let outn_v = v(outn)
+echo "outp_v = $&outp_v"
+echo "outn_v = $&outn_v"
+echo "source_margin_mv = $&source_mv"
+echo "pcascode_margin_mv = $&pcascode_mv"
+echo "ncascode_margin_mv = $&ncascode_mv"
+echo "sink_margin_mv = $&sink_mv"
+echo "headroom_p_mv = $&headroom_p_mv"
+echo "headroom_n_mv = $&headroom_n_mv"
 alter vtarget_dm 0
 
 * Upper limit of the PMOS stacks

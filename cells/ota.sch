@@ -20,6 +20,7 @@ C {ipin.sym} -800 -220 0 0 {name=p8 lab=vbn}
 C {ipin.sym} -800 -180 0 0 {name=p9 lab=vbnc}
 C {ipin.sym} -800 -140 0 0 {name=p10 lab=vbp}
 C {ipin.sym} -800 -100 0 0 {name=p11 lab=vbpc}
+C {ipin.sym} -800 -60 0 0 {name=p12 lab=mode8}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=Msrcp L=1 W=500 nf=16 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -259,3 +260,442 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 500 0 0 {name=Ccompn model=cap_mim_m3_1 W
 C {lab_pin.sym} 1200 470 0 1 {name=l111 lab=outn}
 C {lab_pin.sym} 1200 530 0 1 {name=l112 lab=avss}
 T {1.6 pF: as Ccompp} 1240 490 0 0 0.2 0.2 {}
+
+T {Gain 8 units} -20 780 0 0 0.4 0.4 {}
+T {In gain 8 every mirror gets half its own width again, at the same density and headroom. Outside gain 8
+the unit gates sit on their off rails, so only the units' junctions load the nets.} -20 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=Msrc8p L=1 W=250 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
+C {lab_pin.sym} 20 870 0 1 {name=l901 lab=avdd}
+C {lab_pin.sym} -20 900 0 0 {name=l902 lab=vbp_unit_p}
+C {lab_pin.sym} 20 930 0 1 {name=l903 lab=foldp}
+C {lab_pin.sym} 20 900 0 1 {name=l904 lab=avdd}
+T {W/L 250/1: half of Msrcp, same fingers} -120 820 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=Mpc8p L=0.5 W=60 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
+C {lab_pin.sym} 20 1070 0 1 {name=l905 lab=foldp}
+C {lab_pin.sym} -20 1100 0 0 {name=l906 lab=pgate_unit_p}
+C {lab_pin.sym} 20 1130 0 1 {name=l907 lab=outp}
+C {lab_pin.sym} 20 1100 0 1 {name=l908 lab=avdd}
+T {W/L 60/0.5: half of Mpcp, same fingers} -120 1020 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=Mnc8p L=1 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
+C {lab_pin.sym} 20 1270 0 1 {name=l909 lab=outp}
+C {lab_pin.sym} -20 1300 0 0 {name=l910 lab=ngate_unit_p}
+C {lab_pin.sym} 20 1330 0 1 {name=l911 lab=sinkp}
+C {lab_pin.sym} 20 1300 0 1 {name=l912 lab=avss}
+T {W/L 12/1: half of Mncp, same fingers} -120 1220 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=Msink8p L=2.4 W=28.8 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
+C {lab_pin.sym} 20 1470 0 1 {name=l913 lab=sinkp}
+C {lab_pin.sym} -20 1500 0 0 {name=l914 lab=vcmfb_unit_p}
+C {lab_pin.sym} 20 1530 0 1 {name=l915 lab=avss}
+C {lab_pin.sym} 20 1500 0 1 {name=l916 lab=avss}
+T {W/L 28.8/2.4: half of Msinkp, same fingers} -120 1420 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=Mtail8p L=1 W=30 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
+C {lab_pin.sym} 20 1670 0 1 {name=l917 lab=tail}
+C {lab_pin.sym} -20 1700 0 0 {name=l918 lab=vbn_unit_p}
+C {lab_pin.sym} 20 1730 0 1 {name=l919 lab=avss}
+C {lab_pin.sym} 20 1700 0 1 {name=l920 lab=avss}
+T {W/L 30/1: a quarter of Mtail, same fingers} -120 1620 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=Msrc8n L=1 W=250 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
+C {lab_pin.sym} 420 870 0 1 {name=l921 lab=avdd}
+C {lab_pin.sym} 380 900 0 0 {name=l922 lab=vbp_unit_n}
+C {lab_pin.sym} 420 930 0 1 {name=l923 lab=foldn}
+C {lab_pin.sym} 420 900 0 1 {name=l924 lab=avdd}
+T {W/L 250/1: as Msrc8p} 280 820 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 400 1100 0 0 {name=Mpc8n L=0.5 W=60 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
+C {lab_pin.sym} 420 1070 0 1 {name=l925 lab=foldn}
+C {lab_pin.sym} 380 1100 0 0 {name=l926 lab=pgate_unit_n}
+C {lab_pin.sym} 420 1130 0 1 {name=l927 lab=outn}
+C {lab_pin.sym} 420 1100 0 1 {name=l928 lab=avdd}
+T {W/L 60/0.5: as Mpc8p} 280 1020 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 400 1300 0 0 {name=Mnc8n L=1 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
+C {lab_pin.sym} 420 1270 0 1 {name=l929 lab=outn}
+C {lab_pin.sym} 380 1300 0 0 {name=l930 lab=ngate_unit_n}
+C {lab_pin.sym} 420 1330 0 1 {name=l931 lab=sinkn}
+C {lab_pin.sym} 420 1300 0 1 {name=l932 lab=avss}
+T {W/L 12/1: as Mnc8p} 280 1220 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=Msink8n L=2.4 W=28.8 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
+C {lab_pin.sym} 420 1470 0 1 {name=l933 lab=sinkn}
+C {lab_pin.sym} 380 1500 0 0 {name=l934 lab=vcmfb_unit_n}
+C {lab_pin.sym} 420 1530 0 1 {name=l935 lab=avss}
+C {lab_pin.sym} 420 1500 0 1 {name=l936 lab=avss}
+T {W/L 28.8/2.4: as Msink8p} 280 1420 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 400 1700 0 0 {name=Mtail8n L=1 W=30 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
+C {lab_pin.sym} 420 1670 0 1 {name=l937 lab=tail}
+C {lab_pin.sym} 380 1700 0 0 {name=l938 lab=vbn_unit_n}
+C {lab_pin.sym} 420 1730 0 1 {name=l939 lab=avss}
+C {lab_pin.sym} 420 1700 0 1 {name=l940 lab=avss}
+T {W/L 30/1: as Mtail8p} 280 1620 0 0 0.2 0.2 {}
+
+T {Unit gate switches, one set a side} 980 780 0 0 0.4 0.4 {}
+T {Each side has its own switches and drivers, so that the two halves of the layout are mirror images
+and no unit gate crosses the cell. Every switch and gate is W/L 1/0.5: none carries DC current.} 980 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=Mvbp_onp L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1020 870 0 1 {name=l941 lab=vbp}
+C {lab_pin.sym} 980 900 0 0 {name=l942 lab=units_on_p}
+C {lab_pin.sym} 1020 930 0 1 {name=l943 lab=vbp_unit_p}
+C {lab_pin.sym} 1020 900 0 1 {name=l944 lab=avss}
+T {vbp sits 0.9 V or more below avdd, so an NMOS passes it} 880 820 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=Mvbp_offp L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1220 870 0 1 {name=l945 lab=avdd}
+C {lab_pin.sym} 1180 900 0 0 {name=l946 lab=units_off_inverted_p}
+C {lab_pin.sym} 1220 930 0 1 {name=l947 lab=vbp_unit_p}
+C {lab_pin.sym} 1220 900 0 1 {name=l948 lab=avdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1100 0 0 {name=Mpgate_onp L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1020 1070 0 1 {name=l949 lab=pgatep}
+C {lab_pin.sym} 980 1100 0 0 {name=l950 lab=units_on_p}
+C {lab_pin.sym} 1020 1130 0 1 {name=l951 lab=pgate_unit_p}
+C {lab_pin.sym} 1020 1100 0 1 {name=l952 lab=avss}
+T {pgate sits near 0.5 V} 880 1020 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1100 0 0 {name=Mpgate_offp L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1220 1070 0 1 {name=l953 lab=avdd}
+C {lab_pin.sym} 1180 1100 0 0 {name=l954 lab=units_off_inverted_p}
+C {lab_pin.sym} 1220 1130 0 1 {name=l955 lab=pgate_unit_p}
+C {lab_pin.sym} 1220 1100 0 1 {name=l956 lab=avdd}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1300 0 0 {name=Mngate_onp L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1020 1270 0 1 {name=l957 lab=ngatep}
+C {lab_pin.sym} 980 1300 0 0 {name=l958 lab=units_on_inverted_p}
+C {lab_pin.sym} 1020 1330 0 1 {name=l959 lab=ngate_unit_p}
+C {lab_pin.sym} 1020 1300 0 1 {name=l960 lab=avdd}
+T {ngate sits near 1.05 V, so a PMOS passes it} 880 1220 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=Mngate_offp L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1220 1270 0 1 {name=l961 lab=ngate_unit_p}
+C {lab_pin.sym} 1180 1300 0 0 {name=l962 lab=units_off_p}
+C {lab_pin.sym} 1220 1330 0 1 {name=l963 lab=avss}
+C {lab_pin.sym} 1220 1300 0 1 {name=l964 lab=avss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=Mvcmfb_onp L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1020 1470 0 1 {name=l965 lab=vcmfb}
+C {lab_pin.sym} 980 1500 0 0 {name=l966 lab=units_on_p}
+C {lab_pin.sym} 1020 1530 0 1 {name=l967 lab=vcmfb_unit_p}
+C {lab_pin.sym} 1020 1500 0 1 {name=l968 lab=avss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=Mvcmfb_offp L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1220 1470 0 1 {name=l969 lab=vcmfb_unit_p}
+C {lab_pin.sym} 1180 1500 0 0 {name=l970 lab=units_off_p}
+C {lab_pin.sym} 1220 1530 0 1 {name=l971 lab=avss}
+C {lab_pin.sym} 1220 1500 0 1 {name=l972 lab=avss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1700 0 0 {name=Mvbn_onp L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1020 1670 0 1 {name=l973 lab=vbn}
+C {lab_pin.sym} 980 1700 0 0 {name=l974 lab=units_on_p}
+C {lab_pin.sym} 1020 1730 0 1 {name=l975 lab=vbn_unit_p}
+C {lab_pin.sym} 1020 1700 0 1 {name=l976 lab=avss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1700 0 0 {name=Mvbn_offp L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1220 1670 0 1 {name=l977 lab=vbn_unit_p}
+C {lab_pin.sym} 1180 1700 0 0 {name=l978 lab=units_off_p}
+C {lab_pin.sym} 1220 1730 0 1 {name=l979 lab=avss}
+C {lab_pin.sym} 1220 1700 0 1 {name=l980 lab=avss}
+
+T {Mode 8 drivers on avdd, one set a side} 980 1880 0 0 0.4 0.4 {}
+T {The inverter takes mode8 from dvdd. The cross-coupled NOR pair opens every pull switch before its
+pass switch closes, and the reverse, so that no bias line is ever tied to a rail.} 980 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2000 0 0 {name=Mmode8_invertedp_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1020 1970 0 1 {name=l981 lab=avdd}
+C {lab_pin.sym} 980 2000 0 0 {name=l982 lab=mode8}
+C {lab_pin.sym} 1020 2030 0 1 {name=l983 lab=mode8_inverted_p}
+C {lab_pin.sym} 1020 2000 0 1 {name=l984 lab=avdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2200 0 0 {name=Mmode8_invertedp_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1020 2170 0 1 {name=l985 lab=mode8_inverted_p}
+C {lab_pin.sym} 980 2200 0 0 {name=l986 lab=mode8}
+C {lab_pin.sym} 1020 2230 0 1 {name=l987 lab=avss}
+C {lab_pin.sym} 1020 2200 0 1 {name=l988 lab=avss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2000 0 0 {name=Munits_onp_pa L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1220 1970 0 1 {name=l989 lab=avdd}
+C {lab_pin.sym} 1180 2000 0 0 {name=l990 lab=mode8_inverted_p}
+C {lab_pin.sym} 1220 2030 0 1 {name=l991 lab=units_on_stack_p}
+C {lab_pin.sym} 1220 2000 0 1 {name=l992 lab=avdd}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2150 0 0 {name=Munits_onp_pb L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1220 2120 0 1 {name=l993 lab=units_on_stack_p}
+C {lab_pin.sym} 1180 2150 0 0 {name=l994 lab=units_off_p}
+C {lab_pin.sym} 1220 2180 0 1 {name=l995 lab=units_on_p}
+C {lab_pin.sym} 1220 2150 0 1 {name=l996 lab=avdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2350 0 0 {name=Munits_onp_na L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1220 2320 0 1 {name=l997 lab=units_on_p}
+C {lab_pin.sym} 1180 2350 0 0 {name=l998 lab=mode8_inverted_p}
+C {lab_pin.sym} 1220 2380 0 1 {name=l999 lab=avss}
+C {lab_pin.sym} 1220 2350 0 1 {name=l1000 lab=avss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2350 0 0 {name=Munits_onp_nb L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1420 2320 0 1 {name=l1001 lab=units_on_p}
+C {lab_pin.sym} 1380 2350 0 0 {name=l1002 lab=units_off_p}
+C {lab_pin.sym} 1420 2380 0 1 {name=l1003 lab=avss}
+C {lab_pin.sym} 1420 2350 0 1 {name=l1004 lab=avss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2000 0 0 {name=Munits_offp_pa L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1620 1970 0 1 {name=l1005 lab=avdd}
+C {lab_pin.sym} 1580 2000 0 0 {name=l1006 lab=mode8}
+C {lab_pin.sym} 1620 2030 0 1 {name=l1007 lab=units_off_stack_p}
+C {lab_pin.sym} 1620 2000 0 1 {name=l1008 lab=avdd}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2150 0 0 {name=Munits_offp_pb L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1620 2120 0 1 {name=l1009 lab=units_off_stack_p}
+C {lab_pin.sym} 1580 2150 0 0 {name=l1010 lab=units_on_p}
+C {lab_pin.sym} 1620 2180 0 1 {name=l1011 lab=units_off_p}
+C {lab_pin.sym} 1620 2150 0 1 {name=l1012 lab=avdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2350 0 0 {name=Munits_offp_na L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1620 2320 0 1 {name=l1013 lab=units_off_p}
+C {lab_pin.sym} 1580 2350 0 0 {name=l1014 lab=mode8}
+C {lab_pin.sym} 1620 2380 0 1 {name=l1015 lab=avss}
+C {lab_pin.sym} 1620 2350 0 1 {name=l1016 lab=avss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2350 0 0 {name=Munits_offp_nb L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1820 2320 0 1 {name=l1017 lab=units_off_p}
+C {lab_pin.sym} 1780 2350 0 0 {name=l1018 lab=units_on_p}
+C {lab_pin.sym} 1820 2380 0 1 {name=l1019 lab=avss}
+C {lab_pin.sym} 1820 2350 0 1 {name=l1020 lab=avss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2000 0 0 {name=Munits_on_invertedp_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2020 1970 0 1 {name=l1021 lab=avdd}
+C {lab_pin.sym} 1980 2000 0 0 {name=l1022 lab=units_on_p}
+C {lab_pin.sym} 2020 2030 0 1 {name=l1023 lab=units_on_inverted_p}
+C {lab_pin.sym} 2020 2000 0 1 {name=l1024 lab=avdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2200 0 0 {name=Munits_on_invertedp_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2020 2170 0 1 {name=l1025 lab=units_on_inverted_p}
+C {lab_pin.sym} 1980 2200 0 0 {name=l1026 lab=units_on_p}
+C {lab_pin.sym} 2020 2230 0 1 {name=l1027 lab=avss}
+C {lab_pin.sym} 2020 2200 0 1 {name=l1028 lab=avss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2200 2000 0 0 {name=Munits_off_invertedp_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2220 1970 0 1 {name=l1029 lab=avdd}
+C {lab_pin.sym} 2180 2000 0 0 {name=l1030 lab=units_off_p}
+C {lab_pin.sym} 2220 2030 0 1 {name=l1031 lab=units_off_inverted_p}
+C {lab_pin.sym} 2220 2000 0 1 {name=l1032 lab=avdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2200 2200 0 0 {name=Munits_off_invertedp_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2220 2170 0 1 {name=l1033 lab=units_off_inverted_p}
+C {lab_pin.sym} 2180 2200 0 0 {name=l1034 lab=units_off_p}
+C {lab_pin.sym} 2220 2230 0 1 {name=l1035 lab=avss}
+C {lab_pin.sym} 2220 2200 0 1 {name=l1036 lab=avss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=Mvbp_onn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2420 870 0 1 {name=l1037 lab=vbp}
+C {lab_pin.sym} 2380 900 0 0 {name=l1038 lab=units_on_n}
+C {lab_pin.sym} 2420 930 0 1 {name=l1039 lab=vbp_unit_n}
+C {lab_pin.sym} 2420 900 0 1 {name=l1040 lab=avss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2600 900 0 0 {name=Mvbp_offn L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2620 870 0 1 {name=l1041 lab=avdd}
+C {lab_pin.sym} 2580 900 0 0 {name=l1042 lab=units_off_inverted_n}
+C {lab_pin.sym} 2620 930 0 1 {name=l1043 lab=vbp_unit_n}
+C {lab_pin.sym} 2620 900 0 1 {name=l1044 lab=avdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1100 0 0 {name=Mpgate_onn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2420 1070 0 1 {name=l1045 lab=pgaten}
+C {lab_pin.sym} 2380 1100 0 0 {name=l1046 lab=units_on_n}
+C {lab_pin.sym} 2420 1130 0 1 {name=l1047 lab=pgate_unit_n}
+C {lab_pin.sym} 2420 1100 0 1 {name=l1048 lab=avss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1100 0 0 {name=Mpgate_offn L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2620 1070 0 1 {name=l1049 lab=avdd}
+C {lab_pin.sym} 2580 1100 0 0 {name=l1050 lab=units_off_inverted_n}
+C {lab_pin.sym} 2620 1130 0 1 {name=l1051 lab=pgate_unit_n}
+C {lab_pin.sym} 2620 1100 0 1 {name=l1052 lab=avdd}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1300 0 0 {name=Mngate_onn L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2420 1270 0 1 {name=l1053 lab=ngaten}
+C {lab_pin.sym} 2380 1300 0 0 {name=l1054 lab=units_on_inverted_n}
+C {lab_pin.sym} 2420 1330 0 1 {name=l1055 lab=ngate_unit_n}
+C {lab_pin.sym} 2420 1300 0 1 {name=l1056 lab=avdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1300 0 0 {name=Mngate_offn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2620 1270 0 1 {name=l1057 lab=ngate_unit_n}
+C {lab_pin.sym} 2580 1300 0 0 {name=l1058 lab=units_off_n}
+C {lab_pin.sym} 2620 1330 0 1 {name=l1059 lab=avss}
+C {lab_pin.sym} 2620 1300 0 1 {name=l1060 lab=avss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1500 0 0 {name=Mvcmfb_onn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2420 1470 0 1 {name=l1061 lab=vcmfb}
+C {lab_pin.sym} 2380 1500 0 0 {name=l1062 lab=units_on_n}
+C {lab_pin.sym} 2420 1530 0 1 {name=l1063 lab=vcmfb_unit_n}
+C {lab_pin.sym} 2420 1500 0 1 {name=l1064 lab=avss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1500 0 0 {name=Mvcmfb_offn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2620 1470 0 1 {name=l1065 lab=vcmfb_unit_n}
+C {lab_pin.sym} 2580 1500 0 0 {name=l1066 lab=units_off_n}
+C {lab_pin.sym} 2620 1530 0 1 {name=l1067 lab=avss}
+C {lab_pin.sym} 2620 1500 0 1 {name=l1068 lab=avss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1700 0 0 {name=Mvbn_onn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2420 1670 0 1 {name=l1069 lab=vbn}
+C {lab_pin.sym} 2380 1700 0 0 {name=l1070 lab=units_on_n}
+C {lab_pin.sym} 2420 1730 0 1 {name=l1071 lab=vbn_unit_n}
+C {lab_pin.sym} 2420 1700 0 1 {name=l1072 lab=avss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1700 0 0 {name=Mvbn_offn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2620 1670 0 1 {name=l1073 lab=vbn_unit_n}
+C {lab_pin.sym} 2580 1700 0 0 {name=l1074 lab=units_off_n}
+C {lab_pin.sym} 2620 1730 0 1 {name=l1075 lab=avss}
+C {lab_pin.sym} 2620 1700 0 1 {name=l1076 lab=avss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2400 2000 0 0 {name=Mmode8_invertedn_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2420 1970 0 1 {name=l1077 lab=avdd}
+C {lab_pin.sym} 2380 2000 0 0 {name=l1078 lab=mode8}
+C {lab_pin.sym} 2420 2030 0 1 {name=l1079 lab=mode8_inverted_n}
+C {lab_pin.sym} 2420 2000 0 1 {name=l1080 lab=avdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2200 0 0 {name=Mmode8_invertedn_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2420 2170 0 1 {name=l1081 lab=mode8_inverted_n}
+C {lab_pin.sym} 2380 2200 0 0 {name=l1082 lab=mode8}
+C {lab_pin.sym} 2420 2230 0 1 {name=l1083 lab=avss}
+C {lab_pin.sym} 2420 2200 0 1 {name=l1084 lab=avss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2600 2000 0 0 {name=Munits_onn_pa L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2620 1970 0 1 {name=l1085 lab=avdd}
+C {lab_pin.sym} 2580 2000 0 0 {name=l1086 lab=mode8_inverted_n}
+C {lab_pin.sym} 2620 2030 0 1 {name=l1087 lab=units_on_stack_n}
+C {lab_pin.sym} 2620 2000 0 1 {name=l1088 lab=avdd}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2600 2150 0 0 {name=Munits_onn_pb L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2620 2120 0 1 {name=l1089 lab=units_on_stack_n}
+C {lab_pin.sym} 2580 2150 0 0 {name=l1090 lab=units_off_n}
+C {lab_pin.sym} 2620 2180 0 1 {name=l1091 lab=units_on_n}
+C {lab_pin.sym} 2620 2150 0 1 {name=l1092 lab=avdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2600 2350 0 0 {name=Munits_onn_na L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2620 2320 0 1 {name=l1093 lab=units_on_n}
+C {lab_pin.sym} 2580 2350 0 0 {name=l1094 lab=mode8_inverted_n}
+C {lab_pin.sym} 2620 2380 0 1 {name=l1095 lab=avss}
+C {lab_pin.sym} 2620 2350 0 1 {name=l1096 lab=avss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2800 2350 0 0 {name=Munits_onn_nb L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2820 2320 0 1 {name=l1097 lab=units_on_n}
+C {lab_pin.sym} 2780 2350 0 0 {name=l1098 lab=units_off_n}
+C {lab_pin.sym} 2820 2380 0 1 {name=l1099 lab=avss}
+C {lab_pin.sym} 2820 2350 0 1 {name=l1100 lab=avss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2000 0 0 {name=Munits_offn_pa L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 3020 1970 0 1 {name=l1101 lab=avdd}
+C {lab_pin.sym} 2980 2000 0 0 {name=l1102 lab=mode8}
+C {lab_pin.sym} 3020 2030 0 1 {name=l1103 lab=units_off_stack_n}
+C {lab_pin.sym} 3020 2000 0 1 {name=l1104 lab=avdd}
+
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2150 0 0 {name=Munits_offn_pb L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 3020 2120 0 1 {name=l1105 lab=units_off_stack_n}
+C {lab_pin.sym} 2980 2150 0 0 {name=l1106 lab=units_on_n}
+C {lab_pin.sym} 3020 2180 0 1 {name=l1107 lab=units_off_n}
+C {lab_pin.sym} 3020 2150 0 1 {name=l1108 lab=avdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2350 0 0 {name=Munits_offn_na L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 3020 2320 0 1 {name=l1109 lab=units_off_n}
+C {lab_pin.sym} 2980 2350 0 0 {name=l1110 lab=mode8}
+C {lab_pin.sym} 3020 2380 0 1 {name=l1111 lab=avss}
+C {lab_pin.sym} 3020 2350 0 1 {name=l1112 lab=avss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 3200 2350 0 0 {name=Munits_offn_nb L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 3220 2320 0 1 {name=l1113 lab=units_off_n}
+C {lab_pin.sym} 3180 2350 0 0 {name=l1114 lab=units_on_n}
+C {lab_pin.sym} 3220 2380 0 1 {name=l1115 lab=avss}
+C {lab_pin.sym} 3220 2350 0 1 {name=l1116 lab=avss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 3400 2000 0 0 {name=Munits_on_invertedn_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 3420 1970 0 1 {name=l1117 lab=avdd}
+C {lab_pin.sym} 3380 2000 0 0 {name=l1118 lab=units_on_n}
+C {lab_pin.sym} 3420 2030 0 1 {name=l1119 lab=units_on_inverted_n}
+C {lab_pin.sym} 3420 2000 0 1 {name=l1120 lab=avdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 3400 2200 0 0 {name=Munits_on_invertedn_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 3420 2170 0 1 {name=l1121 lab=units_on_inverted_n}
+C {lab_pin.sym} 3380 2200 0 0 {name=l1122 lab=units_on_n}
+C {lab_pin.sym} 3420 2230 0 1 {name=l1123 lab=avss}
+C {lab_pin.sym} 3420 2200 0 1 {name=l1124 lab=avss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 3600 2000 0 0 {name=Munits_off_invertedn_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 3620 1970 0 1 {name=l1125 lab=avdd}
+C {lab_pin.sym} 3580 2000 0 0 {name=l1126 lab=units_off_n}
+C {lab_pin.sym} 3620 2030 0 1 {name=l1127 lab=units_off_inverted_n}
+C {lab_pin.sym} 3620 2000 0 1 {name=l1128 lab=avdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 3600 2200 0 0 {name=Munits_off_invertedn_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 3620 2170 0 1 {name=l1129 lab=units_off_inverted_n}
+C {lab_pin.sym} 3580 2200 0 0 {name=l1130 lab=units_off_n}
+C {lab_pin.sym} 3620 2230 0 1 {name=l1131 lab=avss}
+C {lab_pin.sym} 3620 2200 0 1 {name=l1132 lab=avss}
+

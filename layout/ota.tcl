@@ -225,11 +225,11 @@ set mnc_sink 17.5
 set mnc_out 21.0
 
 # Set the rails and rings
-set ring_x 34.97
-set ring_strap 34.885
+set ring_x 66.0
+set ring_strap 65.915
 set ntap_bottom 29.2
 set ntap_top 62.97
-set ptap_bottom -3.2
+set ptap_bottom -6.3
 set ptap_top 28.72
 set inring_x 9.425
 set inring_strap 9.34
@@ -271,8 +271,8 @@ foreach x {-11.66 11.66} {
 # Draw the fold and supply straps across the sources
 hwire metal2 $foldp_low -27.6 21.95 0.5
 hwire metal2 $foldn_low -21.95 27.6 0.5
-hwire metal2 $foldp_high -33.2 21.95 0.5
-hwire metal2 $foldn_high -21.95 33.2 0.5
+hwire metal2 $foldp_high -50.45 21.95 0.5
+hwire metal2 $foldn_high -21.95 50.45 0.5
 hwire metal2 $avdd_low -$ring_strap $ring_strap 0.7
 hwire metal2 $avdd_high -$ring_strap $ring_strap 0.7
 foreach x [list -$ring_strap $ring_strap] {
@@ -393,10 +393,10 @@ foreach x [list -$ring_strap $ring_strap] {
 tag avss metal2 -28.0 [expr {$sink_lower - 1.1}]
 
 # Straps of the sink drains
-hwire metal2 $sink_upper -22.0 19.83 0.5
-hwire metal2 [expr {$sink_upper - 1.1}] -8.5 22.0 0.5
-hwire metal2 $sink_lower -22.0 8.5 0.5
-hwire metal2 [expr {$sink_lower + 1.1}] -19.83 22.0 0.5
+hwire metal2 $sink_upper -50.8 19.83 0.5
+hwire metal2 [expr {$sink_upper - 1.1}] -8.5 50.8 0.5
+hwire metal2 $sink_lower -50.8 8.5 0.5
+hwire metal2 [expr {$sink_lower + 1.1}] -19.83 50.8 0.5
 
 # Join both sink gate rows on vcmfb
 set sink_top [lindex [padrow XMsinkp_a0 1] 1]
@@ -454,7 +454,7 @@ proc side {s} {
     taps XMpc$suffix 0 $fold_high
     taps XMpc$suffix 1 $mpc_out
     gates XMpc$suffix -1
-    hwire metal2 $mpc_out [expr {$s * $out_trunk}] [expr {$s * 24.25}] 0.5
+    hwire metal2 $mpc_out [expr {$s * 38.9}] [expr {$s * 24.25}] 0.5
 
     # Place the NMOS booster devices below their PMOS partners
     foreach {name distance w} {
@@ -512,7 +512,7 @@ proc side {s} {
     vwire metal3 $x $y $link_n 0.3
 
     # Run the sink node to the cascode and the n sense device
-    hwire metal2 $mnc_sink [expr {$s * 32.62}] [expr {$s * 22.0}] 0.5
+    hwire metal2 $mnc_sink [expr {$s * 34.9}] [expr {$s * 22.0}] 0.5
     set x [expr {$s * 32.62}]
     up3 $x $nboost_avss
     via2 $x $mnc_sink
@@ -576,8 +576,239 @@ proc side {s} {
 side -1
 side 1
 
+# Set the gain-8 column beyond the boosters
+# Units of sources, tail and sinks share one centre line; the drivers and switches form a stack
+# of small devices, and metal3 tracks outside the stack carry their nets.
+set unit_x 45.2
+set stack_x 53.0
+set track_first 54.6
+set track_pitch 0.8
+set mode8_y -7.5
+set track_nets {on off onb offb m8b mode8 vbp_unit pgate_unit ngate_unit vcmfb_unit vbn_unit vbp pgate ngate}
+
+proc track {s net} {
+    global track_nets track_first track_pitch
+    return [expr {$s * ($track_first + [lsearch $track_nets $net] * $track_pitch)}]
+}
+
+# Note a point that a track must reach
+proc reach {net y} {
+    global reaches
+    dict lappend reaches $net $y
+}
+
+# Run metal2 from a via on metal1 at (x, y) to its track
+proc to_track {s net x y} {
+    set end [track $s $net]
+    via1 $x $y
+    hwire metal2 $y $x $end 0.3
+    via2 $end $y
+    reach $net $y
+}
+
+# Run metal4 from a via stack at (x, y) to its track
+proc land {s net x y} {
+    set end [track $s $net]
+    hwire metal4 $y $x $end 0.3
+    via3 $end $y
+    reach $net $y
+}
+
+# Run a supply strip out to the ring on metal1
+proc to_ring {s x y} {
+    global ring_strap
+    hwire metal1 $y $x [expr {$s * $ring_strap}] 0.23
+}
+
+# Place one small device of the stack and wire it
+# Inner strip, outer strip and gate name their nets; avss or avdd on the outer strip goes to the ring.
+proc small {s name model y inner outer gate side} {
+    global stack_x
+    set suffix [expr {$s < 0 ? "p" : "n"}]
+    device $name$suffix $model [expr {$s * $stack_x}] $y 1 1 0.5
+    set x_inner [expr {$s * ($stack_x - 0.395)}]
+    set x_outer [expr {$s * ($stack_x + 0.395)}]
+    if {$inner ne ""} {
+        to_track $s $inner $x_inner [expr {$y - 0.3}]
+    }
+    if {$outer in {avss avdd}} {
+        to_ring $s $x_outer [expr {$y + 0.3}]
+    } else {
+        to_track $s $outer $x_outer [expr {$y + 0.3}]
+    }
+    to_track $s $gate [expr {$s * $stack_x}] [padvia $name$suffix $side]
+}
+
+# Two PMOS in series from avdd, the middle strip left unconnected
+proc series {s name y inner inner_gate outer_gate} {
+    global stack_x
+    set suffix [expr {$s < 0 ? "p" : "n"}]
+    device $name$suffix sky130_fd_pr__pfet_01v8 [expr {$s * $stack_x}] $y 2 1 0.5
+    to_track $s $inner [expr {$s * ($stack_x - 0.79)}] [expr {$y - 0.3}]
+    to_ring $s [expr {$s * ($stack_x + 0.79)}] [expr {$y + 0.3}]
+    to_track $s $inner_gate [expr {$s * ($stack_x - 0.395)}] [padvia $name$suffix 1]
+    to_track $s $outer_gate [expr {$s * ($stack_x + 0.395)}] [padvia $name$suffix -1]
+}
+
+# Vertical tap strip on metal1
+proc tapstrip {diffusion contact x y1 y2} {
+    vwire $diffusion $x $y1 $y2 0.17
+    vwire locali $x $y1 $y2 0.17
+    vwire $contact $x [expr {$y1 + 0.12}] [expr {$y2 - 0.12}] 0.17
+    vwire viali $x [expr {$y1 + 0.2}] [expr {$y2 - 0.2}] 0.17
+    vwire metal1 $x [expr {$y1 + 0.14}] [expr {$y2 - 0.14}] 0.23
+}
+
+proc units {s} {
+    global unit_x stack_x msrc_y mpc_y mnc_y in_lower sink_upper sink_lower mode8_y
+    global avdd_low avdd_high foldp_high foldn_high mpc_out mnc_sink mnc_out vbn_y reaches
+    set suffix [expr {$s < 0 ? "p" : "n"}]
+    set fold_high [expr {$s < 0 ? $foldp_high : $foldn_high}]
+    set reaches [dict create]
+
+    # Place the source unit beside the source row, 8 fingers of the same size
+    set name XMsrc8$suffix
+    device $name sky130_fd_pr__pfet_01v8 [expr {$s * $unit_x}] $msrc_y 8 31.25 1
+    taps $name 0 $avdd_low
+    taps $name 0 $avdd_high
+    taps $name 1 $fold_high
+    gates $name 1
+    up4 [expr {$s * $unit_x}] [padvia $name 1]
+    land $s vbp_unit [expr {$s * $unit_x}] [padvia $name 1]
+
+    # Draw the n-tap between the source unit and the stack (LU.3)
+    set x [expr {$s * 51.1}]
+    set y1 [expr {$msrc_y - 15.625}]
+    set y2 [expr {$msrc_y + 15.625}]
+    tapstrip nsubdiff nsubdiffcont $x $y1 $y2
+    via1 $x $avdd_low
+    via1 $x $avdd_high
+
+    # Draw an n-tap beside the booster devices, which the ring no longer reaches within 15 um (LU.3)
+    tapstrip nsubdiff nsubdiffcont [expr {$s * 35.3}] 30.5 46.9
+    via1 [expr {$s * 35.3}] $avdd_low
+
+    # Place the PMOS cascode unit next to its cascode, 6 fingers
+    set name XMpc8$suffix
+    device $name sky130_fd_pr__pfet_01v8 [expr {$s * 36.3}] $mpc_y 6 10 0.5
+    taps $name 0 $fold_high
+    taps $name 1 $mpc_out
+    gates $name 1
+    up4 [expr {$s * 36.3}] [padvia $name 1]
+    land $s pgate_unit [expr {$s * 36.3}] [padvia $name 1]
+
+    # Place the NMOS cascode unit next to its cascode, 2 fingers
+    set name XMnc8$suffix
+    device $name sky130_fd_pr__nfet_01v8 [expr {$s * 33.3}] $mnc_y 2 6 1
+    taps $name 0 $mnc_sink
+    taps $name 1 $mnc_out
+    gates $name 1
+    set y [padvia $name 1]
+    via1 [expr {$s * 33.3}] $y
+    hwire metal2 $y [expr {$s * 33.3}] [expr {$s * 35.5}] 0.3
+    via2 [expr {$s * 35.5}] $y
+    via3 [expr {$s * 35.5}] $y
+    land $s ngate_unit [expr {$s * 35.5}] $y
+
+    # Place the tail unit in the lower tail row, 8 fingers, and run the tail strap out to it
+    set name XMtail8$suffix
+    device $name sky130_fd_pr__nfet_01v8 [expr {$s * $unit_x}] $in_lower 8 3.75 1
+    taps $name 1 $in_lower
+    taps $name 0 [expr {$in_lower - 1.3}]
+    gates $name -1
+    hwire metal2 $in_lower [expr {$s * 19.4}] [expr {$s * 50.45}] 0.8
+
+    # Draw a p-tap between the tail unit and the stack (LU.2)
+    tapstrip psubdiff psubdiffcont [expr {$s * 51.1}] 8.0 26.0
+    via1 [expr {$s * 51.1}] [expr {$in_lower - 1.3}]
+    up4 [expr {$s * $unit_x}] [padvia $name -1]
+    land $s vbn_unit [expr {$s * $unit_x}] [padvia $name -1]
+
+    # Place the sink units at the ends of the sink rows, 4 fingers each
+    set drains [expr {$s < 0 ? [list $sink_upper $sink_lower] : [list [expr {$sink_upper - 1.1}] [expr {$sink_lower + 1.1}]]}]
+    foreach {y outward drain} [list $sink_upper 1 [lindex $drains 0] $sink_lower -1 [lindex $drains 1]] {
+        set name XMsink8${suffix}_[expr {$outward > 0 ? "a" : "b"}]
+        device $name sky130_fd_pr__nfet_01v8 [expr {$s * $unit_x}] $y 4 3.6 2.4
+        taps $name 0 [expr {$y + $outward * 1.1}]
+        taps $name 1 $drain
+        gates $name $outward [expr {$s * 39.985}] [expr {$s * 51.35}]
+    }
+    set top [lindex [padrow XMsink8${suffix}_a 1] 1]
+    set bottom [lindex [padrow XMsink8${suffix}_b -1] 1]
+    vwire metal1 [expr {$s * 51.2}] $bottom $top 0.3
+    up4 [expr {$s * 51.2}] 3.5
+    land $s vcmfb_unit [expr {$s * 51.2}] 3.5
+
+    # Take vcmfb and vbn out to the stack on metal2
+    via1 [expr {$s * 22.86}] 2.45
+    hwire metal2 2.45 [expr {$s * 22.86}] [expr {$s * ($stack_x - 0.395)}] 0.3
+    via1 [expr {$s * ($stack_x - 0.395)}] 2.45
+    hwire metal2 $vbn_y [expr {$s * 29.395}] [expr {$s * ($stack_x - 0.395)}] 0.32
+    via1 [expr {$s * ($stack_x - 0.395)}] $vbn_y
+
+    # Take vbp, pgate and ngate to their tracks
+    # vbp leaves its gate strap on metal2 and climbs past the capacitor's bottom-plate tie.
+    via1 [expr {$s * 24.9}] 30.135
+    hwire metal2 30.135 [expr {$s * 24.9}] [expr {$s * 35.5}] 0.3
+    via2 [expr {$s * 35.5}] 30.135
+    via3 [expr {$s * 35.5}] 30.135
+    land $s vbp [expr {$s * 35.5}] 30.135
+    set y [padvia XMpc$suffix -1]
+    via1 [expr {$s * 32.70}] $y
+    hwire metal2 $y [expr {$s * 32.70}] [expr {$s * 35.0}] 0.3
+    via2 [expr {$s * 35.0}] $y
+    via3 [expr {$s * 35.0}] $y
+    land $s pgate [expr {$s * 35.0}] $y
+    via3 [expr {$s * 28.75}] 23.8
+    land $s ngate [expr {$s * 28.75}] 23.8
+
+    # Stack the NMOS switches and drivers
+    set n sky130_fd_pr__nfet_01v8
+    small $s XMvbp_on $n -4.79 vbp_unit vbp on 1
+    small $s XMpgate_on $n -2.64 pgate_unit pgate on 1
+    small $s XMmode8_inverted_n $n -0.19 m8b avss mode8 1
+    small $s XMvcmfb_on $n 2.75 "" vcmfb_unit on 1
+    small $s XMunits_on_na $n 4.91 on avss m8b -1
+    small $s XMunits_on_nb $n 7.06 on avss off 1
+    small $s XMunits_off_na $n 9.21 off avss mode8 1
+    small $s XMunits_off_nb $n 11.36 off avss on -1
+    small $s XMunits_on_inverted_n $n 13.51 onb avss on 1
+    small $s XMunits_off_inverted_n $n 15.66 offb avss off 1
+    small $s XMngate_off $n 17.81 ngate_unit avss off 1
+    small $s XMvcmfb_off $n 19.96 vcmfb_unit avss off 1
+    small $s XMvbn_off $n 22.11 vbn_unit avss off 1
+    small $s XMvbn_on $n 24.48 "" vbn_unit on 1
+
+    # Stack the PMOS switches and drivers
+    set p sky130_fd_pr__pfet_01v8
+    small $s XMmode8_inverted_p $p 30.67 m8b avdd mode8 1
+    small $s XMunits_on_inverted_p $p 33.97 onb avdd on 1
+    series $s XMunits_on_p 36.32 on off m8b
+    series $s XMunits_off_p 38.67 off on mode8
+    small $s XMunits_off_inverted_p $p 41.02 offb avdd off 1
+    small $s XMvbp_off $p 43.37 vbp_unit avdd offb 1
+    small $s XMpgate_off $p 45.72 pgate_unit avdd offb 1
+    small $s XMngate_on $p 48.07 ngate_unit ngate onb 1
+
+    # Take mode8 in from the line below the ring
+    via2 [track $s mode8] $mode8_y
+    reach mode8 $mode8_y
+
+    # Draw each track over the span of its connections
+    dict for {net ys} $reaches {
+        vwire metal3 [track $s $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
+    }
+}
+
+units -1
+units 1
+
+# Run mode8 to both columns below the substrate ring
+hwire metal2 $mode8_y [track -1 mode8] [track 1 mode8] 0.3
+tag mode8 metal2 0 $mode8_y
+
 # Draw the wells and tap rings
-rect nwell -35.15 [expr {$ntap_bottom - 0.18}] 35.15 [expr {$ntap_top + 0.18}]
+rect nwell [expr {-$ring_x - 0.18}] [expr {$ntap_bottom - 0.18}] [expr {$ring_x + 0.18}] [expr {$ntap_top + 0.18}]
 ring nsubdiff nsubdiffcont -$ring_x $ntap_bottom $ring_x $ntap_top
 ring psubdiff psubdiffcont -$ring_x $ptap_bottom $ring_x $ptap_top
 

@@ -40,7 +40,7 @@ vmode8 mode8 0 {dvdd * (gain == 8)}
 
 * Stage blocks
 xbias avdd avss ibias vbn vbnc vbp vbpc vicm vcmb bias
-xota avdd avss xp xn drive_p drive_n vcmfb vbn vbnc vbp vbpc mode8 ota
+xota avdd avss xp xn drive_p drive_n vcmfb vbn vbnc vbp vbpc mode8 vcmb ota
 xcmfb avdd avss outp outn inp inn vcmfb vcmb p1 p1b p2 p2b cmfb
 xswitches dvdd dvss avdd avss inp inn rp rn qp qn pp pn xp xn outp outn vicm
 + phi1 phi1a phi2 phi2a phi2h p1 p1b p2 p2b r8p r8n t8p t8n q2p q2n t2p t2n mode2 mode8 switches

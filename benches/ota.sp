@@ -35,7 +35,7 @@ chold_cm vcmfb 0 1
 * Mode bit from the bench's gain, on the digital supply
 vmode8 mode8 0 {dvdd * (gain == 8)}
 
-xota avdd avss xp xn outp outn vcmfb vbn vbnc vbp vbpc mode8 ota
+xota avdd avss xp xn outp outn vcmfb vbn vbnc vbp vbpc mode8 vcmb ota
 
 * Replicas of the output-stack devices, one finger each
 * Each replica's terminals follow the OTA's own nodes, so it has the bias of the device it copies, and
@@ -144,8 +144,13 @@ echo "source_margin_mv = $&source_mv"
 echo "pcascode_margin_mv = $&pcascode_mv"
 echo "ncascode_margin_mv = $&ncascode_mv"
 echo "sink_margin_mv = $&sink_mv"
+let headroom_mv = headroom_p_mv
+if headroom_n_mv < headroom_mv
+  let headroom_mv = headroom_n_mv
+end
 echo "headroom_p_mv = $&headroom_p_mv"
 echo "headroom_n_mv = $&headroom_n_mv"
+echo "headroom_mv = $&headroom_mv"
 alter vtarget_dm 0
 
 * Upper limit of the PMOS stacks

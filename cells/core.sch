@@ -36,18 +36,19 @@ C {ipin.sym} -400 160 0 0 {name=p19 lab=mode8}
 T {X and vcmfb are ports only so that the loop and noise benches can give them DC paths.} -400 190 0 0 0.25 0.25 {}
 
 C {ota.sym} 0 0 0 0 {name=xota}
-C {lab_pin.sym} -100 -80 0 0 {name=l1 lab=avdd}
-C {lab_pin.sym} -100 -60 0 0 {name=l2 lab=avss}
-C {lab_pin.sym} -100 -40 0 0 {name=l3 lab=xp}
-C {lab_pin.sym} -100 -20 0 0 {name=l4 lab=xn}
-C {lab_pin.sym} 100 -80 0 1 {name=l5 lab=outp}
-C {lab_pin.sym} 100 -60 0 1 {name=l6 lab=outn}
-C {lab_pin.sym} 100 -40 0 1 {name=l7 lab=vcmfb}
-C {lab_pin.sym} 100 -20 0 1 {name=l8 lab=vbn}
-C {lab_pin.sym} 100 0 0 1 {name=l9 lab=vbnc}
-C {lab_pin.sym} 100 20 0 1 {name=l10 lab=vbp}
-C {lab_pin.sym} 100 40 0 1 {name=l11 lab=vbpc}
-C {lab_pin.sym} 100 60 0 1 {name=l500 lab=mode8}
+C {lab_pin.sym} -100 -90 0 0 {name=l1 lab=avdd}
+C {lab_pin.sym} -100 -70 0 0 {name=l2 lab=avss}
+C {lab_pin.sym} -100 -50 0 0 {name=l3 lab=xp}
+C {lab_pin.sym} -100 -30 0 0 {name=l4 lab=xn}
+C {lab_pin.sym} 100 -90 0 1 {name=l5 lab=outp}
+C {lab_pin.sym} 100 -70 0 1 {name=l6 lab=outn}
+C {lab_pin.sym} 100 -50 0 1 {name=l7 lab=vcmfb}
+C {lab_pin.sym} 100 -30 0 1 {name=l8 lab=vbn}
+C {lab_pin.sym} 100 -10 0 1 {name=l9 lab=vbnc}
+C {lab_pin.sym} 100 10 0 1 {name=l10 lab=vbp}
+C {lab_pin.sym} 100 30 0 1 {name=l11 lab=vbpc}
+C {lab_pin.sym} 100 50 0 1 {name=l500 lab=mode8}
+C {lab_pin.sym} 100 70 0 1 {name=l501 lab=vcmb}
 
 C {cmfb.sym} 600 0 0 0 {name=xcmfb}
 C {lab_pin.sym} 500 -60 0 0 {name=l12 lab=avdd}

@@ -21,6 +21,7 @@ C {ipin.sym} -800 -180 0 0 {name=p9 lab=vbnc}
 C {ipin.sym} -800 -140 0 0 {name=p10 lab=vbp}
 C {ipin.sym} -800 -100 0 0 {name=p11 lab=vbpc}
 C {ipin.sym} -800 -60 0 0 {name=p12 lab=mode8}
+C {ipin.sym} -800 -20 0 0 {name=p13 lab=vcmb}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=Msrcp L=1 W=500 nf=16 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -295,10 +296,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=Msink8p L=2.4 W=28.8 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
 C {lab_pin.sym} 20 1470 0 1 {name=l913 lab=sinkp}
-C {lab_pin.sym} -20 1500 0 0 {name=l914 lab=vcmfb_unit_p}
+C {lab_pin.sym} -20 1500 0 0 {name=l914 lab=vcmb_unit_p}
 C {lab_pin.sym} 20 1530 0 1 {name=l915 lab=avss}
 C {lab_pin.sym} 20 1500 0 1 {name=l916 lab=avss}
-T {W/L 28.8/2.4: half of Msinkp, same fingers} -120 1420 0 0 0.2 0.2 {}
+T {W/L 28.8/2.4: half of Msinkp, same fingers. The gate takes vcmb, the sink bias that the CMFB steers
+vcmfb to, because charging it from vcmfb lifted the output common mode by 0.19 V and put the first
+gain-8 sample 14 mV off at ss_hot} -120 1440 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=Mtail8p L=1 W=30 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -340,7 +343,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=Msink8n L=2.4 W=28.8 nf=8 mult
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
 C {lab_pin.sym} 420 1470 0 1 {name=l933 lab=sinkn}
-C {lab_pin.sym} 380 1500 0 0 {name=l934 lab=vcmfb_unit_n}
+C {lab_pin.sym} 380 1500 0 0 {name=l934 lab=vcmb_unit_n}
 C {lab_pin.sym} 420 1530 0 1 {name=l935 lab=avss}
 C {lab_pin.sym} 420 1500 0 1 {name=l936 lab=avss}
 T {W/L 28.8/2.4: as Msink8p} 280 1420 0 0 0.2 0.2 {}
@@ -402,16 +405,17 @@ C {lab_pin.sym} 1180 1300 0 0 {name=l962 lab=units_off_p}
 C {lab_pin.sym} 1220 1330 0 1 {name=l963 lab=avss}
 C {lab_pin.sym} 1220 1300 0 1 {name=l964 lab=avss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=Mvcmfb_onp L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=Mvcmb_onp L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1020 1470 0 1 {name=l965 lab=vcmfb}
+C {lab_pin.sym} 1020 1470 0 1 {name=l965 lab=vcmb}
 C {lab_pin.sym} 980 1500 0 0 {name=l966 lab=units_on_p}
-C {lab_pin.sym} 1020 1530 0 1 {name=l967 lab=vcmfb_unit_p}
+C {lab_pin.sym} 1020 1530 0 1 {name=l967 lab=vcmb_unit_p}
 C {lab_pin.sym} 1020 1500 0 1 {name=l968 lab=avss}
+T {vcmb sits near 0.66 V} 880 1420 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=Mvcmfb_offp L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=Mvcmb_offp L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1220 1470 0 1 {name=l969 lab=vcmfb_unit_p}
+C {lab_pin.sym} 1220 1470 0 1 {name=l969 lab=vcmb_unit_p}
 C {lab_pin.sym} 1180 1500 0 0 {name=l970 lab=units_off_p}
 C {lab_pin.sym} 1220 1530 0 1 {name=l971 lab=avss}
 C {lab_pin.sym} 1220 1500 0 1 {name=l972 lab=avss}
@@ -573,16 +577,16 @@ C {lab_pin.sym} 2580 1300 0 0 {name=l1058 lab=units_off_n}
 C {lab_pin.sym} 2620 1330 0 1 {name=l1059 lab=avss}
 C {lab_pin.sym} 2620 1300 0 1 {name=l1060 lab=avss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1500 0 0 {name=Mvcmfb_onn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1500 0 0 {name=Mvcmb_onn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2420 1470 0 1 {name=l1061 lab=vcmfb}
+C {lab_pin.sym} 2420 1470 0 1 {name=l1061 lab=vcmb}
 C {lab_pin.sym} 2380 1500 0 0 {name=l1062 lab=units_on_n}
-C {lab_pin.sym} 2420 1530 0 1 {name=l1063 lab=vcmfb_unit_n}
+C {lab_pin.sym} 2420 1530 0 1 {name=l1063 lab=vcmb_unit_n}
 C {lab_pin.sym} 2420 1500 0 1 {name=l1064 lab=avss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2600 1500 0 0 {name=Mvcmfb_offn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1500 0 0 {name=Mvcmb_offn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2620 1470 0 1 {name=l1065 lab=vcmfb_unit_n}
+C {lab_pin.sym} 2620 1470 0 1 {name=l1065 lab=vcmb_unit_n}
 C {lab_pin.sym} 2580 1500 0 0 {name=l1066 lab=units_off_n}
 C {lab_pin.sym} 2620 1530 0 1 {name=l1067 lab=avss}
 C {lab_pin.sym} 2620 1500 0 1 {name=l1068 lab=avss}

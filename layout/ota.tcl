@@ -584,7 +584,8 @@ set stack_x 53.0
 set track_first 54.6
 set track_pitch 0.8
 set mode8_y -7.5
-set track_nets {on off onb offb m8b mode8 vbp_unit pgate_unit ngate_unit vcmfb_unit vbn_unit vbp pgate ngate}
+set vcmb_y -8.3
+set track_nets {on off onb offb m8b mode8 vbp_unit pgate_unit ngate_unit vcmb_unit vbn_unit vbp pgate ngate}
 
 proc track {s net} {
     global track_nets track_first track_pitch
@@ -661,7 +662,7 @@ proc tapstrip {diffusion contact x y1 y2} {
 
 proc units {s} {
     global unit_x stack_x msrc_y mpc_y mnc_y in_lower sink_upper sink_lower mode8_y
-    global avdd_low avdd_high foldp_high foldn_high mpc_out mnc_sink mnc_out vbn_y reaches
+    global avdd_low avdd_high foldp_high foldn_high mpc_out mnc_sink mnc_out vbn_y vcmb_y reaches
     set suffix [expr {$s < 0 ? "p" : "n"}]
     set fold_high [expr {$s < 0 ? $foldp_high : $foldn_high}]
     set reaches [dict create]
@@ -737,12 +738,13 @@ proc units {s} {
     set bottom [lindex [padrow XMsink8${suffix}_b -1] 1]
     vwire metal1 [expr {$s * 51.2}] $bottom $top 0.3
     up4 [expr {$s * 51.2}] 3.5
-    land $s vcmfb_unit [expr {$s * 51.2}] 3.5
+    land $s vcmb_unit [expr {$s * 51.2}] 3.5
 
-    # Take vcmfb and vbn out to the stack on metal2
-    via1 [expr {$s * 22.86}] 2.45
-    hwire metal2 2.45 [expr {$s * 22.86}] [expr {$s * ($stack_x - 0.395)}] 0.3
-    via1 [expr {$s * ($stack_x - 0.395)}] 2.45
+    # Take vcmb up from the line below the ring, and vbn out from the boosters, to the stack
+    set x [expr {$s * ($stack_x - 0.395)}]
+    via2 $x $vcmb_y
+    vwire metal3 $x $vcmb_y 2.45 0.3
+    up3 $x 2.45
     hwire metal2 $vbn_y [expr {$s * 29.395}] [expr {$s * ($stack_x - 0.395)}] 0.32
     via1 [expr {$s * ($stack_x - 0.395)}] $vbn_y
 
@@ -767,7 +769,7 @@ proc units {s} {
     small $s XMvbp_on $n -4.79 vbp_unit vbp on 1
     small $s XMpgate_on $n -2.64 pgate_unit pgate on 1
     small $s XMmode8_inverted_n $n -0.19 m8b avss mode8 1
-    small $s XMvcmfb_on $n 2.75 "" vcmfb_unit on 1
+    small $s XMvcmb_on $n 2.75 "" vcmb_unit on 1
     small $s XMunits_on_na $n 4.91 on avss m8b -1
     small $s XMunits_on_nb $n 7.06 on avss off 1
     small $s XMunits_off_na $n 9.21 off avss mode8 1
@@ -775,7 +777,7 @@ proc units {s} {
     small $s XMunits_on_inverted_n $n 13.51 onb avss on 1
     small $s XMunits_off_inverted_n $n 15.66 offb avss off 1
     small $s XMngate_off $n 17.81 ngate_unit avss off 1
-    small $s XMvcmfb_off $n 19.96 vcmfb_unit avss off 1
+    small $s XMvcmb_off $n 19.96 vcmb_unit avss off 1
     small $s XMvbn_off $n 22.11 vbn_unit avss off 1
     small $s XMvbn_on $n 24.48 "" vbn_unit on 1
 
@@ -803,9 +805,11 @@ proc units {s} {
 units -1
 units 1
 
-# Run mode8 to both columns below the substrate ring
+# Run mode8 and vcmb to both columns below the substrate ring
 hwire metal2 $mode8_y [track -1 mode8] [track 1 mode8] 0.3
 tag mode8 metal2 0 $mode8_y
+hwire metal2 $vcmb_y [expr {-($stack_x - 0.395)}] [expr {$stack_x - 0.395}] 0.3
+tag vcmb metal2 0 $vcmb_y
 
 # Draw the wells and tap rings
 rect nwell [expr {-$ring_x - 0.18}] [expr {$ntap_bottom - 0.18}] [expr {$ring_x + 0.18}] [expr {$ntap_top + 0.18}]

@@ -370,336 +370,407 @@ T {vbp sits 0.9 V or more below avdd, so an NMOS passes it} 880 820 0 0 0.2 0.2 
 
 C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=Mvbp_offp L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1220 870 0 1 {name=l945 lab=avdd}
+C {lab_pin.sym} 1220 870 0 1 {name=l945 lab=vbp_off_stack_p}
 C {lab_pin.sym} 1180 900 0 0 {name=l946 lab=units_off_inverted_p}
 C {lab_pin.sym} 1220 930 0 1 {name=l947 lab=vbp_unit_p}
 C {lab_pin.sym} 1220 900 0 1 {name=l948 lab=avdd}
+T {each pull switch is two in series, on the off signal and the inverse of the on signal, so that it conducts only while its pass switch is surely open} 1080 795 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1400 900 0 0 {name=Mvbp_holdp L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1420 870 0 1 {name=l949 lab=avdd}
+C {lab_pin.sym} 1380 900 0 0 {name=l950 lab=units_on_p}
+C {lab_pin.sym} 1420 930 0 1 {name=l951 lab=vbp_off_stack_p}
+C {lab_pin.sym} 1420 900 0 1 {name=l952 lab=avdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1100 0 0 {name=Mpgate_onp L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1020 1070 0 1 {name=l949 lab=pgatep}
-C {lab_pin.sym} 980 1100 0 0 {name=l950 lab=units_on_p}
-C {lab_pin.sym} 1020 1130 0 1 {name=l951 lab=pgate_unit_p}
-C {lab_pin.sym} 1020 1100 0 1 {name=l952 lab=avss}
+C {lab_pin.sym} 1020 1070 0 1 {name=l953 lab=pgatep}
+C {lab_pin.sym} 980 1100 0 0 {name=l954 lab=units_on_p}
+C {lab_pin.sym} 1020 1130 0 1 {name=l955 lab=pgate_unit_p}
+C {lab_pin.sym} 1020 1100 0 1 {name=l956 lab=avss}
 T {pgate sits near 0.5 V} 880 1020 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1100 0 0 {name=Mpgate_offp L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1220 1070 0 1 {name=l953 lab=avdd}
-C {lab_pin.sym} 1180 1100 0 0 {name=l954 lab=units_off_inverted_p}
-C {lab_pin.sym} 1220 1130 0 1 {name=l955 lab=pgate_unit_p}
-C {lab_pin.sym} 1220 1100 0 1 {name=l956 lab=avdd}
+C {lab_pin.sym} 1220 1070 0 1 {name=l957 lab=pgate_off_stack_p}
+C {lab_pin.sym} 1180 1100 0 0 {name=l958 lab=units_off_inverted_p}
+C {lab_pin.sym} 1220 1130 0 1 {name=l959 lab=pgate_unit_p}
+C {lab_pin.sym} 1220 1100 0 1 {name=l960 lab=avdd}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1100 0 0 {name=Mpgate_holdp L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1420 1070 0 1 {name=l961 lab=avdd}
+C {lab_pin.sym} 1380 1100 0 0 {name=l962 lab=units_on_p}
+C {lab_pin.sym} 1420 1130 0 1 {name=l963 lab=pgate_off_stack_p}
+C {lab_pin.sym} 1420 1100 0 1 {name=l964 lab=avdd}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1300 0 0 {name=Mngate_onp L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1020 1270 0 1 {name=l957 lab=ngatep}
-C {lab_pin.sym} 980 1300 0 0 {name=l958 lab=units_on_inverted_p}
-C {lab_pin.sym} 1020 1330 0 1 {name=l959 lab=ngate_unit_p}
-C {lab_pin.sym} 1020 1300 0 1 {name=l960 lab=avdd}
+C {lab_pin.sym} 1020 1270 0 1 {name=l965 lab=ngatep}
+C {lab_pin.sym} 980 1300 0 0 {name=l966 lab=units_on_inverted_p}
+C {lab_pin.sym} 1020 1330 0 1 {name=l967 lab=ngate_unit_p}
+C {lab_pin.sym} 1020 1300 0 1 {name=l968 lab=avdd}
 T {ngate sits near 1.05 V, so a PMOS passes it} 880 1220 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=Mngate_offp L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1220 1270 0 1 {name=l961 lab=ngate_unit_p}
-C {lab_pin.sym} 1180 1300 0 0 {name=l962 lab=units_off_p}
-C {lab_pin.sym} 1220 1330 0 1 {name=l963 lab=avss}
-C {lab_pin.sym} 1220 1300 0 1 {name=l964 lab=avss}
+C {lab_pin.sym} 1220 1270 0 1 {name=l969 lab=ngate_unit_p}
+C {lab_pin.sym} 1180 1300 0 0 {name=l970 lab=units_off_p}
+C {lab_pin.sym} 1220 1330 0 1 {name=l971 lab=ngate_off_stack_p}
+C {lab_pin.sym} 1220 1300 0 1 {name=l972 lab=avss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1300 0 0 {name=Mngate_holdp L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1420 1270 0 1 {name=l973 lab=ngate_off_stack_p}
+C {lab_pin.sym} 1380 1300 0 0 {name=l974 lab=units_on_inverted_p}
+C {lab_pin.sym} 1420 1330 0 1 {name=l975 lab=avss}
+C {lab_pin.sym} 1420 1300 0 1 {name=l976 lab=avss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=Mvcmb_onp L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1020 1470 0 1 {name=l965 lab=vcmb}
-C {lab_pin.sym} 980 1500 0 0 {name=l966 lab=units_on_p}
-C {lab_pin.sym} 1020 1530 0 1 {name=l967 lab=vcmb_unit_p}
-C {lab_pin.sym} 1020 1500 0 1 {name=l968 lab=avss}
+C {lab_pin.sym} 1020 1470 0 1 {name=l977 lab=vcmb}
+C {lab_pin.sym} 980 1500 0 0 {name=l978 lab=units_on_p}
+C {lab_pin.sym} 1020 1530 0 1 {name=l979 lab=vcmb_unit_p}
+C {lab_pin.sym} 1020 1500 0 1 {name=l980 lab=avss}
 T {vcmb sits near 0.66 V} 880 1420 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=Mvcmb_offp L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1220 1470 0 1 {name=l969 lab=vcmb_unit_p}
-C {lab_pin.sym} 1180 1500 0 0 {name=l970 lab=units_off_p}
-C {lab_pin.sym} 1220 1530 0 1 {name=l971 lab=avss}
-C {lab_pin.sym} 1220 1500 0 1 {name=l972 lab=avss}
+C {lab_pin.sym} 1220 1470 0 1 {name=l981 lab=vcmb_unit_p}
+C {lab_pin.sym} 1180 1500 0 0 {name=l982 lab=units_off_p}
+C {lab_pin.sym} 1220 1530 0 1 {name=l983 lab=vcmb_off_stack_p}
+C {lab_pin.sym} 1220 1500 0 1 {name=l984 lab=avss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1500 0 0 {name=Mvcmb_holdp L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1420 1470 0 1 {name=l985 lab=vcmb_off_stack_p}
+C {lab_pin.sym} 1380 1500 0 0 {name=l986 lab=units_on_inverted_p}
+C {lab_pin.sym} 1420 1530 0 1 {name=l987 lab=avss}
+C {lab_pin.sym} 1420 1500 0 1 {name=l988 lab=avss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1700 0 0 {name=Mvbn_onp L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1020 1670 0 1 {name=l973 lab=vbn}
-C {lab_pin.sym} 980 1700 0 0 {name=l974 lab=units_on_p}
-C {lab_pin.sym} 1020 1730 0 1 {name=l975 lab=vbn_unit_p}
-C {lab_pin.sym} 1020 1700 0 1 {name=l976 lab=avss}
+C {lab_pin.sym} 1020 1670 0 1 {name=l989 lab=vbn}
+C {lab_pin.sym} 980 1700 0 0 {name=l990 lab=units_on_p}
+C {lab_pin.sym} 1020 1730 0 1 {name=l991 lab=vbn_unit_p}
+C {lab_pin.sym} 1020 1700 0 1 {name=l992 lab=avss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1700 0 0 {name=Mvbn_offp L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1220 1670 0 1 {name=l977 lab=vbn_unit_p}
-C {lab_pin.sym} 1180 1700 0 0 {name=l978 lab=units_off_p}
-C {lab_pin.sym} 1220 1730 0 1 {name=l979 lab=avss}
-C {lab_pin.sym} 1220 1700 0 1 {name=l980 lab=avss}
+C {lab_pin.sym} 1220 1670 0 1 {name=l993 lab=vbn_unit_p}
+C {lab_pin.sym} 1180 1700 0 0 {name=l994 lab=units_off_p}
+C {lab_pin.sym} 1220 1730 0 1 {name=l995 lab=vbn_off_stack_p}
+C {lab_pin.sym} 1220 1700 0 1 {name=l996 lab=avss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1700 0 0 {name=Mvbn_holdp L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 1420 1670 0 1 {name=l997 lab=vbn_off_stack_p}
+C {lab_pin.sym} 1380 1700 0 0 {name=l998 lab=units_on_inverted_p}
+C {lab_pin.sym} 1420 1730 0 1 {name=l999 lab=avss}
+C {lab_pin.sym} 1420 1700 0 1 {name=l1000 lab=avss}
 
 T {Mode 8 drivers on avdd, one set a side} 980 1880 0 0 0.4 0.4 {}
 T {The inverter takes mode8 from dvdd. The cross-coupled NOR pair opens every pull switch before its
 pass switch closes, and the reverse, so that no bias line is ever tied to a rail.} 980 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 2000 0 0 {name=Mmode8_invertedp_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1020 1970 0 1 {name=l981 lab=avdd}
-C {lab_pin.sym} 980 2000 0 0 {name=l982 lab=mode8}
-C {lab_pin.sym} 1020 2030 0 1 {name=l983 lab=mode8_inverted_p}
-C {lab_pin.sym} 1020 2000 0 1 {name=l984 lab=avdd}
+C {lab_pin.sym} 1020 1970 0 1 {name=l1001 lab=avdd}
+C {lab_pin.sym} 980 2000 0 0 {name=l1002 lab=mode8}
+C {lab_pin.sym} 1020 2030 0 1 {name=l1003 lab=mode8_inverted_p}
+C {lab_pin.sym} 1020 2000 0 1 {name=l1004 lab=avdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 2200 0 0 {name=Mmode8_invertedp_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1020 2170 0 1 {name=l985 lab=mode8_inverted_p}
-C {lab_pin.sym} 980 2200 0 0 {name=l986 lab=mode8}
-C {lab_pin.sym} 1020 2230 0 1 {name=l987 lab=avss}
-C {lab_pin.sym} 1020 2200 0 1 {name=l988 lab=avss}
+C {lab_pin.sym} 1020 2170 0 1 {name=l1005 lab=mode8_inverted_p}
+C {lab_pin.sym} 980 2200 0 0 {name=l1006 lab=mode8}
+C {lab_pin.sym} 1020 2230 0 1 {name=l1007 lab=avss}
+C {lab_pin.sym} 1020 2200 0 1 {name=l1008 lab=avss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2000 0 0 {name=Munits_onp_pa L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1220 1970 0 1 {name=l989 lab=avdd}
-C {lab_pin.sym} 1180 2000 0 0 {name=l990 lab=mode8_inverted_p}
-C {lab_pin.sym} 1220 2030 0 1 {name=l991 lab=units_on_stack_p}
-C {lab_pin.sym} 1220 2000 0 1 {name=l992 lab=avdd}
+C {lab_pin.sym} 1220 1970 0 1 {name=l1009 lab=avdd}
+C {lab_pin.sym} 1180 2000 0 0 {name=l1010 lab=mode8_inverted_p}
+C {lab_pin.sym} 1220 2030 0 1 {name=l1011 lab=units_on_stack_p}
+C {lab_pin.sym} 1220 2000 0 1 {name=l1012 lab=avdd}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2150 0 0 {name=Munits_onp_pb L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1220 2120 0 1 {name=l993 lab=units_on_stack_p}
-C {lab_pin.sym} 1180 2150 0 0 {name=l994 lab=units_off_p}
-C {lab_pin.sym} 1220 2180 0 1 {name=l995 lab=units_on_p}
-C {lab_pin.sym} 1220 2150 0 1 {name=l996 lab=avdd}
+C {lab_pin.sym} 1220 2120 0 1 {name=l1013 lab=units_on_stack_p}
+C {lab_pin.sym} 1180 2150 0 0 {name=l1014 lab=units_off_p}
+C {lab_pin.sym} 1220 2180 0 1 {name=l1015 lab=units_on_p}
+C {lab_pin.sym} 1220 2150 0 1 {name=l1016 lab=avdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2350 0 0 {name=Munits_onp_na L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1220 2320 0 1 {name=l997 lab=units_on_p}
-C {lab_pin.sym} 1180 2350 0 0 {name=l998 lab=mode8_inverted_p}
-C {lab_pin.sym} 1220 2380 0 1 {name=l999 lab=avss}
-C {lab_pin.sym} 1220 2350 0 1 {name=l1000 lab=avss}
+C {lab_pin.sym} 1220 2320 0 1 {name=l1017 lab=units_on_p}
+C {lab_pin.sym} 1180 2350 0 0 {name=l1018 lab=mode8_inverted_p}
+C {lab_pin.sym} 1220 2380 0 1 {name=l1019 lab=avss}
+C {lab_pin.sym} 1220 2350 0 1 {name=l1020 lab=avss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1400 2350 0 0 {name=Munits_onp_nb L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1420 2320 0 1 {name=l1001 lab=units_on_p}
-C {lab_pin.sym} 1380 2350 0 0 {name=l1002 lab=units_off_p}
-C {lab_pin.sym} 1420 2380 0 1 {name=l1003 lab=avss}
-C {lab_pin.sym} 1420 2350 0 1 {name=l1004 lab=avss}
+C {lab_pin.sym} 1420 2320 0 1 {name=l1021 lab=units_on_p}
+C {lab_pin.sym} 1380 2350 0 0 {name=l1022 lab=units_off_p}
+C {lab_pin.sym} 1420 2380 0 1 {name=l1023 lab=avss}
+C {lab_pin.sym} 1420 2350 0 1 {name=l1024 lab=avss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1600 2000 0 0 {name=Munits_offp_pa L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1620 1970 0 1 {name=l1005 lab=avdd}
-C {lab_pin.sym} 1580 2000 0 0 {name=l1006 lab=mode8}
-C {lab_pin.sym} 1620 2030 0 1 {name=l1007 lab=units_off_stack_p}
-C {lab_pin.sym} 1620 2000 0 1 {name=l1008 lab=avdd}
+C {lab_pin.sym} 1620 1970 0 1 {name=l1025 lab=avdd}
+C {lab_pin.sym} 1580 2000 0 0 {name=l1026 lab=mode8}
+C {lab_pin.sym} 1620 2030 0 1 {name=l1027 lab=units_off_stack_p}
+C {lab_pin.sym} 1620 2000 0 1 {name=l1028 lab=avdd}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1600 2150 0 0 {name=Munits_offp_pb L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1620 2120 0 1 {name=l1009 lab=units_off_stack_p}
-C {lab_pin.sym} 1580 2150 0 0 {name=l1010 lab=units_on_p}
-C {lab_pin.sym} 1620 2180 0 1 {name=l1011 lab=units_off_p}
-C {lab_pin.sym} 1620 2150 0 1 {name=l1012 lab=avdd}
+C {lab_pin.sym} 1620 2120 0 1 {name=l1029 lab=units_off_stack_p}
+C {lab_pin.sym} 1580 2150 0 0 {name=l1030 lab=units_on_p}
+C {lab_pin.sym} 1620 2180 0 1 {name=l1031 lab=units_off_p}
+C {lab_pin.sym} 1620 2150 0 1 {name=l1032 lab=avdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1600 2350 0 0 {name=Munits_offp_na L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1620 2320 0 1 {name=l1013 lab=units_off_p}
-C {lab_pin.sym} 1580 2350 0 0 {name=l1014 lab=mode8}
-C {lab_pin.sym} 1620 2380 0 1 {name=l1015 lab=avss}
-C {lab_pin.sym} 1620 2350 0 1 {name=l1016 lab=avss}
+C {lab_pin.sym} 1620 2320 0 1 {name=l1033 lab=units_off_p}
+C {lab_pin.sym} 1580 2350 0 0 {name=l1034 lab=mode8}
+C {lab_pin.sym} 1620 2380 0 1 {name=l1035 lab=avss}
+C {lab_pin.sym} 1620 2350 0 1 {name=l1036 lab=avss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1800 2350 0 0 {name=Munits_offp_nb L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1820 2320 0 1 {name=l1017 lab=units_off_p}
-C {lab_pin.sym} 1780 2350 0 0 {name=l1018 lab=units_on_p}
-C {lab_pin.sym} 1820 2380 0 1 {name=l1019 lab=avss}
-C {lab_pin.sym} 1820 2350 0 1 {name=l1020 lab=avss}
+C {lab_pin.sym} 1820 2320 0 1 {name=l1037 lab=units_off_p}
+C {lab_pin.sym} 1780 2350 0 0 {name=l1038 lab=units_on_p}
+C {lab_pin.sym} 1820 2380 0 1 {name=l1039 lab=avss}
+C {lab_pin.sym} 1820 2350 0 1 {name=l1040 lab=avss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2000 2000 0 0 {name=Munits_on_invertedp_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2020 1970 0 1 {name=l1021 lab=avdd}
-C {lab_pin.sym} 1980 2000 0 0 {name=l1022 lab=units_on_p}
-C {lab_pin.sym} 2020 2030 0 1 {name=l1023 lab=units_on_inverted_p}
-C {lab_pin.sym} 2020 2000 0 1 {name=l1024 lab=avdd}
+C {lab_pin.sym} 2020 1970 0 1 {name=l1041 lab=avdd}
+C {lab_pin.sym} 1980 2000 0 0 {name=l1042 lab=units_on_p}
+C {lab_pin.sym} 2020 2030 0 1 {name=l1043 lab=units_on_inverted_p}
+C {lab_pin.sym} 2020 2000 0 1 {name=l1044 lab=avdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2000 2200 0 0 {name=Munits_on_invertedp_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2020 2170 0 1 {name=l1025 lab=units_on_inverted_p}
-C {lab_pin.sym} 1980 2200 0 0 {name=l1026 lab=units_on_p}
-C {lab_pin.sym} 2020 2230 0 1 {name=l1027 lab=avss}
-C {lab_pin.sym} 2020 2200 0 1 {name=l1028 lab=avss}
+C {lab_pin.sym} 2020 2170 0 1 {name=l1045 lab=units_on_inverted_p}
+C {lab_pin.sym} 1980 2200 0 0 {name=l1046 lab=units_on_p}
+C {lab_pin.sym} 2020 2230 0 1 {name=l1047 lab=avss}
+C {lab_pin.sym} 2020 2200 0 1 {name=l1048 lab=avss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2200 2000 0 0 {name=Munits_off_invertedp_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2220 1970 0 1 {name=l1029 lab=avdd}
-C {lab_pin.sym} 2180 2000 0 0 {name=l1030 lab=units_off_p}
-C {lab_pin.sym} 2220 2030 0 1 {name=l1031 lab=units_off_inverted_p}
-C {lab_pin.sym} 2220 2000 0 1 {name=l1032 lab=avdd}
+C {lab_pin.sym} 2220 1970 0 1 {name=l1049 lab=avdd}
+C {lab_pin.sym} 2180 2000 0 0 {name=l1050 lab=units_off_p}
+C {lab_pin.sym} 2220 2030 0 1 {name=l1051 lab=units_off_inverted_p}
+C {lab_pin.sym} 2220 2000 0 1 {name=l1052 lab=avdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2200 2200 0 0 {name=Munits_off_invertedp_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2220 2170 0 1 {name=l1033 lab=units_off_inverted_p}
-C {lab_pin.sym} 2180 2200 0 0 {name=l1034 lab=units_off_p}
-C {lab_pin.sym} 2220 2230 0 1 {name=l1035 lab=avss}
-C {lab_pin.sym} 2220 2200 0 1 {name=l1036 lab=avss}
+C {lab_pin.sym} 2220 2170 0 1 {name=l1053 lab=units_off_inverted_p}
+C {lab_pin.sym} 2180 2200 0 0 {name=l1054 lab=units_off_p}
+C {lab_pin.sym} 2220 2230 0 1 {name=l1055 lab=avss}
+C {lab_pin.sym} 2220 2200 0 1 {name=l1056 lab=avss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=Mvbp_onn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2420 870 0 1 {name=l1037 lab=vbp}
-C {lab_pin.sym} 2380 900 0 0 {name=l1038 lab=units_on_n}
-C {lab_pin.sym} 2420 930 0 1 {name=l1039 lab=vbp_unit_n}
-C {lab_pin.sym} 2420 900 0 1 {name=l1040 lab=avss}
+C {lab_pin.sym} 2420 870 0 1 {name=l1057 lab=vbp}
+C {lab_pin.sym} 2380 900 0 0 {name=l1058 lab=units_on_n}
+C {lab_pin.sym} 2420 930 0 1 {name=l1059 lab=vbp_unit_n}
+C {lab_pin.sym} 2420 900 0 1 {name=l1060 lab=avss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2600 900 0 0 {name=Mvbp_offn L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2620 870 0 1 {name=l1041 lab=avdd}
-C {lab_pin.sym} 2580 900 0 0 {name=l1042 lab=units_off_inverted_n}
-C {lab_pin.sym} 2620 930 0 1 {name=l1043 lab=vbp_unit_n}
-C {lab_pin.sym} 2620 900 0 1 {name=l1044 lab=avdd}
+C {lab_pin.sym} 2620 870 0 1 {name=l1061 lab=vbp_off_stack_n}
+C {lab_pin.sym} 2580 900 0 0 {name=l1062 lab=units_off_inverted_n}
+C {lab_pin.sym} 2620 930 0 1 {name=l1063 lab=vbp_unit_n}
+C {lab_pin.sym} 2620 900 0 1 {name=l1064 lab=avdd}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2800 900 0 0 {name=Mvbp_holdn L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2820 870 0 1 {name=l1065 lab=avdd}
+C {lab_pin.sym} 2780 900 0 0 {name=l1066 lab=units_on_n}
+C {lab_pin.sym} 2820 930 0 1 {name=l1067 lab=vbp_off_stack_n}
+C {lab_pin.sym} 2820 900 0 1 {name=l1068 lab=avdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1100 0 0 {name=Mpgate_onn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2420 1070 0 1 {name=l1045 lab=pgaten}
-C {lab_pin.sym} 2380 1100 0 0 {name=l1046 lab=units_on_n}
-C {lab_pin.sym} 2420 1130 0 1 {name=l1047 lab=pgate_unit_n}
-C {lab_pin.sym} 2420 1100 0 1 {name=l1048 lab=avss}
+C {lab_pin.sym} 2420 1070 0 1 {name=l1069 lab=pgaten}
+C {lab_pin.sym} 2380 1100 0 0 {name=l1070 lab=units_on_n}
+C {lab_pin.sym} 2420 1130 0 1 {name=l1071 lab=pgate_unit_n}
+C {lab_pin.sym} 2420 1100 0 1 {name=l1072 lab=avss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2600 1100 0 0 {name=Mpgate_offn L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2620 1070 0 1 {name=l1049 lab=avdd}
-C {lab_pin.sym} 2580 1100 0 0 {name=l1050 lab=units_off_inverted_n}
-C {lab_pin.sym} 2620 1130 0 1 {name=l1051 lab=pgate_unit_n}
-C {lab_pin.sym} 2620 1100 0 1 {name=l1052 lab=avdd}
+C {lab_pin.sym} 2620 1070 0 1 {name=l1073 lab=pgate_off_stack_n}
+C {lab_pin.sym} 2580 1100 0 0 {name=l1074 lab=units_off_inverted_n}
+C {lab_pin.sym} 2620 1130 0 1 {name=l1075 lab=pgate_unit_n}
+C {lab_pin.sym} 2620 1100 0 1 {name=l1076 lab=avdd}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1100 0 0 {name=Mpgate_holdn L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2820 1070 0 1 {name=l1077 lab=avdd}
+C {lab_pin.sym} 2780 1100 0 0 {name=l1078 lab=units_on_n}
+C {lab_pin.sym} 2820 1130 0 1 {name=l1079 lab=pgate_off_stack_n}
+C {lab_pin.sym} 2820 1100 0 1 {name=l1080 lab=avdd}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2400 1300 0 0 {name=Mngate_onn L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2420 1270 0 1 {name=l1053 lab=ngaten}
-C {lab_pin.sym} 2380 1300 0 0 {name=l1054 lab=units_on_inverted_n}
-C {lab_pin.sym} 2420 1330 0 1 {name=l1055 lab=ngate_unit_n}
-C {lab_pin.sym} 2420 1300 0 1 {name=l1056 lab=avdd}
+C {lab_pin.sym} 2420 1270 0 1 {name=l1081 lab=ngaten}
+C {lab_pin.sym} 2380 1300 0 0 {name=l1082 lab=units_on_inverted_n}
+C {lab_pin.sym} 2420 1330 0 1 {name=l1083 lab=ngate_unit_n}
+C {lab_pin.sym} 2420 1300 0 1 {name=l1084 lab=avdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2600 1300 0 0 {name=Mngate_offn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2620 1270 0 1 {name=l1057 lab=ngate_unit_n}
-C {lab_pin.sym} 2580 1300 0 0 {name=l1058 lab=units_off_n}
-C {lab_pin.sym} 2620 1330 0 1 {name=l1059 lab=avss}
-C {lab_pin.sym} 2620 1300 0 1 {name=l1060 lab=avss}
+C {lab_pin.sym} 2620 1270 0 1 {name=l1085 lab=ngate_unit_n}
+C {lab_pin.sym} 2580 1300 0 0 {name=l1086 lab=units_off_n}
+C {lab_pin.sym} 2620 1330 0 1 {name=l1087 lab=ngate_off_stack_n}
+C {lab_pin.sym} 2620 1300 0 1 {name=l1088 lab=avss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1300 0 0 {name=Mngate_holdn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2820 1270 0 1 {name=l1089 lab=ngate_off_stack_n}
+C {lab_pin.sym} 2780 1300 0 0 {name=l1090 lab=units_on_inverted_n}
+C {lab_pin.sym} 2820 1330 0 1 {name=l1091 lab=avss}
+C {lab_pin.sym} 2820 1300 0 1 {name=l1092 lab=avss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1500 0 0 {name=Mvcmb_onn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2420 1470 0 1 {name=l1061 lab=vcmb}
-C {lab_pin.sym} 2380 1500 0 0 {name=l1062 lab=units_on_n}
-C {lab_pin.sym} 2420 1530 0 1 {name=l1063 lab=vcmb_unit_n}
-C {lab_pin.sym} 2420 1500 0 1 {name=l1064 lab=avss}
+C {lab_pin.sym} 2420 1470 0 1 {name=l1093 lab=vcmb}
+C {lab_pin.sym} 2380 1500 0 0 {name=l1094 lab=units_on_n}
+C {lab_pin.sym} 2420 1530 0 1 {name=l1095 lab=vcmb_unit_n}
+C {lab_pin.sym} 2420 1500 0 1 {name=l1096 lab=avss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2600 1500 0 0 {name=Mvcmb_offn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2620 1470 0 1 {name=l1065 lab=vcmb_unit_n}
-C {lab_pin.sym} 2580 1500 0 0 {name=l1066 lab=units_off_n}
-C {lab_pin.sym} 2620 1530 0 1 {name=l1067 lab=avss}
-C {lab_pin.sym} 2620 1500 0 1 {name=l1068 lab=avss}
+C {lab_pin.sym} 2620 1470 0 1 {name=l1097 lab=vcmb_unit_n}
+C {lab_pin.sym} 2580 1500 0 0 {name=l1098 lab=units_off_n}
+C {lab_pin.sym} 2620 1530 0 1 {name=l1099 lab=vcmb_off_stack_n}
+C {lab_pin.sym} 2620 1500 0 1 {name=l1100 lab=avss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1500 0 0 {name=Mvcmb_holdn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2820 1470 0 1 {name=l1101 lab=vcmb_off_stack_n}
+C {lab_pin.sym} 2780 1500 0 0 {name=l1102 lab=units_on_inverted_n}
+C {lab_pin.sym} 2820 1530 0 1 {name=l1103 lab=avss}
+C {lab_pin.sym} 2820 1500 0 1 {name=l1104 lab=avss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1700 0 0 {name=Mvbn_onn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2420 1670 0 1 {name=l1069 lab=vbn}
-C {lab_pin.sym} 2380 1700 0 0 {name=l1070 lab=units_on_n}
-C {lab_pin.sym} 2420 1730 0 1 {name=l1071 lab=vbn_unit_n}
-C {lab_pin.sym} 2420 1700 0 1 {name=l1072 lab=avss}
+C {lab_pin.sym} 2420 1670 0 1 {name=l1105 lab=vbn}
+C {lab_pin.sym} 2380 1700 0 0 {name=l1106 lab=units_on_n}
+C {lab_pin.sym} 2420 1730 0 1 {name=l1107 lab=vbn_unit_n}
+C {lab_pin.sym} 2420 1700 0 1 {name=l1108 lab=avss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2600 1700 0 0 {name=Mvbn_offn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2620 1670 0 1 {name=l1073 lab=vbn_unit_n}
-C {lab_pin.sym} 2580 1700 0 0 {name=l1074 lab=units_off_n}
-C {lab_pin.sym} 2620 1730 0 1 {name=l1075 lab=avss}
-C {lab_pin.sym} 2620 1700 0 1 {name=l1076 lab=avss}
+C {lab_pin.sym} 2620 1670 0 1 {name=l1109 lab=vbn_unit_n}
+C {lab_pin.sym} 2580 1700 0 0 {name=l1110 lab=units_off_n}
+C {lab_pin.sym} 2620 1730 0 1 {name=l1111 lab=vbn_off_stack_n}
+C {lab_pin.sym} 2620 1700 0 1 {name=l1112 lab=avss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1700 0 0 {name=Mvbn_holdn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58}
+C {lab_pin.sym} 2820 1670 0 1 {name=l1113 lab=vbn_off_stack_n}
+C {lab_pin.sym} 2780 1700 0 0 {name=l1114 lab=units_on_inverted_n}
+C {lab_pin.sym} 2820 1730 0 1 {name=l1115 lab=avss}
+C {lab_pin.sym} 2820 1700 0 1 {name=l1116 lab=avss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2400 2000 0 0 {name=Mmode8_invertedn_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2420 1970 0 1 {name=l1077 lab=avdd}
-C {lab_pin.sym} 2380 2000 0 0 {name=l1078 lab=mode8}
-C {lab_pin.sym} 2420 2030 0 1 {name=l1079 lab=mode8_inverted_n}
-C {lab_pin.sym} 2420 2000 0 1 {name=l1080 lab=avdd}
+C {lab_pin.sym} 2420 1970 0 1 {name=l1117 lab=avdd}
+C {lab_pin.sym} 2380 2000 0 0 {name=l1118 lab=mode8}
+C {lab_pin.sym} 2420 2030 0 1 {name=l1119 lab=mode8_inverted_n}
+C {lab_pin.sym} 2420 2000 0 1 {name=l1120 lab=avdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2400 2200 0 0 {name=Mmode8_invertedn_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2420 2170 0 1 {name=l1081 lab=mode8_inverted_n}
-C {lab_pin.sym} 2380 2200 0 0 {name=l1082 lab=mode8}
-C {lab_pin.sym} 2420 2230 0 1 {name=l1083 lab=avss}
-C {lab_pin.sym} 2420 2200 0 1 {name=l1084 lab=avss}
+C {lab_pin.sym} 2420 2170 0 1 {name=l1121 lab=mode8_inverted_n}
+C {lab_pin.sym} 2380 2200 0 0 {name=l1122 lab=mode8}
+C {lab_pin.sym} 2420 2230 0 1 {name=l1123 lab=avss}
+C {lab_pin.sym} 2420 2200 0 1 {name=l1124 lab=avss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2600 2000 0 0 {name=Munits_onn_pa L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2620 1970 0 1 {name=l1085 lab=avdd}
-C {lab_pin.sym} 2580 2000 0 0 {name=l1086 lab=mode8_inverted_n}
-C {lab_pin.sym} 2620 2030 0 1 {name=l1087 lab=units_on_stack_n}
-C {lab_pin.sym} 2620 2000 0 1 {name=l1088 lab=avdd}
+C {lab_pin.sym} 2620 1970 0 1 {name=l1125 lab=avdd}
+C {lab_pin.sym} 2580 2000 0 0 {name=l1126 lab=mode8_inverted_n}
+C {lab_pin.sym} 2620 2030 0 1 {name=l1127 lab=units_on_stack_n}
+C {lab_pin.sym} 2620 2000 0 1 {name=l1128 lab=avdd}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2600 2150 0 0 {name=Munits_onn_pb L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2620 2120 0 1 {name=l1089 lab=units_on_stack_n}
-C {lab_pin.sym} 2580 2150 0 0 {name=l1090 lab=units_off_n}
-C {lab_pin.sym} 2620 2180 0 1 {name=l1091 lab=units_on_n}
-C {lab_pin.sym} 2620 2150 0 1 {name=l1092 lab=avdd}
+C {lab_pin.sym} 2620 2120 0 1 {name=l1129 lab=units_on_stack_n}
+C {lab_pin.sym} 2580 2150 0 0 {name=l1130 lab=units_off_n}
+C {lab_pin.sym} 2620 2180 0 1 {name=l1131 lab=units_on_n}
+C {lab_pin.sym} 2620 2150 0 1 {name=l1132 lab=avdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2600 2350 0 0 {name=Munits_onn_na L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2620 2320 0 1 {name=l1093 lab=units_on_n}
-C {lab_pin.sym} 2580 2350 0 0 {name=l1094 lab=mode8_inverted_n}
-C {lab_pin.sym} 2620 2380 0 1 {name=l1095 lab=avss}
-C {lab_pin.sym} 2620 2350 0 1 {name=l1096 lab=avss}
+C {lab_pin.sym} 2620 2320 0 1 {name=l1133 lab=units_on_n}
+C {lab_pin.sym} 2580 2350 0 0 {name=l1134 lab=mode8_inverted_n}
+C {lab_pin.sym} 2620 2380 0 1 {name=l1135 lab=avss}
+C {lab_pin.sym} 2620 2350 0 1 {name=l1136 lab=avss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2800 2350 0 0 {name=Munits_onn_nb L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2820 2320 0 1 {name=l1097 lab=units_on_n}
-C {lab_pin.sym} 2780 2350 0 0 {name=l1098 lab=units_off_n}
-C {lab_pin.sym} 2820 2380 0 1 {name=l1099 lab=avss}
-C {lab_pin.sym} 2820 2350 0 1 {name=l1100 lab=avss}
+C {lab_pin.sym} 2820 2320 0 1 {name=l1137 lab=units_on_n}
+C {lab_pin.sym} 2780 2350 0 0 {name=l1138 lab=units_off_n}
+C {lab_pin.sym} 2820 2380 0 1 {name=l1139 lab=avss}
+C {lab_pin.sym} 2820 2350 0 1 {name=l1140 lab=avss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 3000 2000 0 0 {name=Munits_offn_pa L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 3020 1970 0 1 {name=l1101 lab=avdd}
-C {lab_pin.sym} 2980 2000 0 0 {name=l1102 lab=mode8}
-C {lab_pin.sym} 3020 2030 0 1 {name=l1103 lab=units_off_stack_n}
-C {lab_pin.sym} 3020 2000 0 1 {name=l1104 lab=avdd}
+C {lab_pin.sym} 3020 1970 0 1 {name=l1141 lab=avdd}
+C {lab_pin.sym} 2980 2000 0 0 {name=l1142 lab=mode8}
+C {lab_pin.sym} 3020 2030 0 1 {name=l1143 lab=units_off_stack_n}
+C {lab_pin.sym} 3020 2000 0 1 {name=l1144 lab=avdd}
 
 C {sky130_fd_pr/pfet_01v8.sym} 3000 2150 0 0 {name=Munits_offn_pb L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 3020 2120 0 1 {name=l1105 lab=units_off_stack_n}
-C {lab_pin.sym} 2980 2150 0 0 {name=l1106 lab=units_on_n}
-C {lab_pin.sym} 3020 2180 0 1 {name=l1107 lab=units_off_n}
-C {lab_pin.sym} 3020 2150 0 1 {name=l1108 lab=avdd}
+C {lab_pin.sym} 3020 2120 0 1 {name=l1145 lab=units_off_stack_n}
+C {lab_pin.sym} 2980 2150 0 0 {name=l1146 lab=units_on_n}
+C {lab_pin.sym} 3020 2180 0 1 {name=l1147 lab=units_off_n}
+C {lab_pin.sym} 3020 2150 0 1 {name=l1148 lab=avdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3000 2350 0 0 {name=Munits_offn_na L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 3020 2320 0 1 {name=l1109 lab=units_off_n}
-C {lab_pin.sym} 2980 2350 0 0 {name=l1110 lab=mode8}
-C {lab_pin.sym} 3020 2380 0 1 {name=l1111 lab=avss}
-C {lab_pin.sym} 3020 2350 0 1 {name=l1112 lab=avss}
+C {lab_pin.sym} 3020 2320 0 1 {name=l1149 lab=units_off_n}
+C {lab_pin.sym} 2980 2350 0 0 {name=l1150 lab=mode8}
+C {lab_pin.sym} 3020 2380 0 1 {name=l1151 lab=avss}
+C {lab_pin.sym} 3020 2350 0 1 {name=l1152 lab=avss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3200 2350 0 0 {name=Munits_offn_nb L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 3220 2320 0 1 {name=l1113 lab=units_off_n}
-C {lab_pin.sym} 3180 2350 0 0 {name=l1114 lab=units_on_n}
-C {lab_pin.sym} 3220 2380 0 1 {name=l1115 lab=avss}
-C {lab_pin.sym} 3220 2350 0 1 {name=l1116 lab=avss}
+C {lab_pin.sym} 3220 2320 0 1 {name=l1153 lab=units_off_n}
+C {lab_pin.sym} 3180 2350 0 0 {name=l1154 lab=units_on_n}
+C {lab_pin.sym} 3220 2380 0 1 {name=l1155 lab=avss}
+C {lab_pin.sym} 3220 2350 0 1 {name=l1156 lab=avss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 3400 2000 0 0 {name=Munits_on_invertedn_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 3420 1970 0 1 {name=l1117 lab=avdd}
-C {lab_pin.sym} 3380 2000 0 0 {name=l1118 lab=units_on_n}
-C {lab_pin.sym} 3420 2030 0 1 {name=l1119 lab=units_on_inverted_n}
-C {lab_pin.sym} 3420 2000 0 1 {name=l1120 lab=avdd}
+C {lab_pin.sym} 3420 1970 0 1 {name=l1157 lab=avdd}
+C {lab_pin.sym} 3380 2000 0 0 {name=l1158 lab=units_on_n}
+C {lab_pin.sym} 3420 2030 0 1 {name=l1159 lab=units_on_inverted_n}
+C {lab_pin.sym} 3420 2000 0 1 {name=l1160 lab=avdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3400 2200 0 0 {name=Munits_on_invertedn_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 3420 2170 0 1 {name=l1121 lab=units_on_inverted_n}
-C {lab_pin.sym} 3380 2200 0 0 {name=l1122 lab=units_on_n}
-C {lab_pin.sym} 3420 2230 0 1 {name=l1123 lab=avss}
-C {lab_pin.sym} 3420 2200 0 1 {name=l1124 lab=avss}
+C {lab_pin.sym} 3420 2170 0 1 {name=l1161 lab=units_on_inverted_n}
+C {lab_pin.sym} 3380 2200 0 0 {name=l1162 lab=units_on_n}
+C {lab_pin.sym} 3420 2230 0 1 {name=l1163 lab=avss}
+C {lab_pin.sym} 3420 2200 0 1 {name=l1164 lab=avss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 3600 2000 0 0 {name=Munits_off_invertedn_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 3620 1970 0 1 {name=l1125 lab=avdd}
-C {lab_pin.sym} 3580 2000 0 0 {name=l1126 lab=units_off_n}
-C {lab_pin.sym} 3620 2030 0 1 {name=l1127 lab=units_off_inverted_n}
-C {lab_pin.sym} 3620 2000 0 1 {name=l1128 lab=avdd}
+C {lab_pin.sym} 3620 1970 0 1 {name=l1165 lab=avdd}
+C {lab_pin.sym} 3580 2000 0 0 {name=l1166 lab=units_off_n}
+C {lab_pin.sym} 3620 2030 0 1 {name=l1167 lab=units_off_inverted_n}
+C {lab_pin.sym} 3620 2000 0 1 {name=l1168 lab=avdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3600 2200 0 0 {name=Munits_off_invertedn_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 3620 2170 0 1 {name=l1129 lab=units_off_inverted_n}
-C {lab_pin.sym} 3580 2200 0 0 {name=l1130 lab=units_off_n}
-C {lab_pin.sym} 3620 2230 0 1 {name=l1131 lab=avss}
-C {lab_pin.sym} 3620 2200 0 1 {name=l1132 lab=avss}
+C {lab_pin.sym} 3620 2170 0 1 {name=l1169 lab=units_off_inverted_n}
+C {lab_pin.sym} 3580 2200 0 0 {name=l1170 lab=units_off_n}
+C {lab_pin.sym} 3620 2230 0 1 {name=l1171 lab=avss}
+C {lab_pin.sym} 3620 2200 0 1 {name=l1172 lab=avss}
 

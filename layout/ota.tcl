@@ -640,11 +640,11 @@ proc small {s name model y inner outer gate side} {
     to_track $s $gate [expr {$s * $stack_x}] [padvia $name$suffix $side]
 }
 
-# Two PMOS in series from avdd, the middle strip left unconnected
-proc series {s name y inner inner_gate outer_gate} {
+# Two devices in series from the supply, the middle strip left unconnected
+proc series {s name model y inner inner_gate outer_gate} {
     global stack_x
     set suffix [expr {$s < 0 ? "p" : "n"}]
-    device $name$suffix sky130_fd_pr__pfet_01v8 [expr {$s * $stack_x}] $y 2 1 0.5
+    device $name$suffix $model [expr {$s * $stack_x}] $y 2 1 0.5
     to_track $s $inner [expr {$s * ($stack_x - 0.79)}] [expr {$y - 0.3}]
     to_ring $s [expr {$s * ($stack_x + 0.79)}] [expr {$y + 0.3}]
     to_track $s $inner_gate [expr {$s * ($stack_x - 0.395)}] [padvia $name$suffix 1]
@@ -776,20 +776,20 @@ proc units {s} {
     small $s XMunits_off_nb $n 11.36 off avss on -1
     small $s XMunits_on_inverted_n $n 13.51 onb avss on 1
     small $s XMunits_off_inverted_n $n 15.66 offb avss off 1
-    small $s XMngate_off $n 17.81 ngate_unit avss off 1
-    small $s XMvcmb_off $n 19.96 vcmb_unit avss off 1
-    small $s XMvbn_off $n 22.11 vbn_unit avss off 1
+    series $s XMngate_off $n 17.81 ngate_unit off onb
+    series $s XMvcmb_off $n 19.96 vcmb_unit off onb
+    series $s XMvbn_off $n 22.11 vbn_unit off onb
     small $s XMvbn_on $n 24.48 "" vbn_unit on 1
 
     # Stack the PMOS switches and drivers
     set p sky130_fd_pr__pfet_01v8
     small $s XMmode8_inverted_p $p 30.67 m8b avdd mode8 1
     small $s XMunits_on_inverted_p $p 33.97 onb avdd on 1
-    series $s XMunits_on_p 36.32 on off m8b
-    series $s XMunits_off_p 38.67 off on mode8
+    series $s XMunits_on_p $p 36.32 on off m8b
+    series $s XMunits_off_p $p 38.67 off on mode8
     small $s XMunits_off_inverted_p $p 41.02 offb avdd off 1
-    small $s XMvbp_off $p 43.37 vbp_unit avdd offb 1
-    small $s XMpgate_off $p 45.72 pgate_unit avdd offb 1
+    series $s XMvbp_off $p 43.37 vbp_unit offb on
+    series $s XMpgate_off $p 45.72 pgate_unit offb on
     small $s XMngate_on $p 48.07 ngate_unit ngate onb 1
 
     # Take mode8 in from the line below the ring

@@ -374,7 +374,8 @@ C {lab_pin.sym} 1220 870 0 1 {name=l945 lab=vbp_off_stack_p}
 C {lab_pin.sym} 1180 900 0 0 {name=l946 lab=units_off_inverted_p}
 C {lab_pin.sym} 1220 930 0 1 {name=l947 lab=vbp_unit_p}
 C {lab_pin.sym} 1220 900 0 1 {name=l948 lab=avdd}
-T {each pull switch is two in series, on the off signal and the inverse of the on signal, so that it conducts only while its pass switch is surely open} 1080 795 0 0 0.2 0.2 {}
+T {Each pull switch is two in series, on the off signal and the inverse of the on signal,
+so that it conducts only while its pass switch is surely open} 1500 860 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1400 900 0 0 {name=Mvbp_holdp L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}

@@ -577,8 +577,8 @@ side -1
 side 1
 
 # Set the gain-8 column beyond the boosters
-# Units of sources, tail and sinks share one centre line; the drivers and switches form a stack
-# of small devices, and metal3 tracks outside the stack carry their nets.
+# The source, tail and sink units share one centre line. The drivers and switches form a stack of
+# small devices, and metal3 tracks outside the stack carry their nets.
 set unit_x 45.2
 set stack_x 53.0
 set track_first 54.6
@@ -622,7 +622,7 @@ proc to_ring {s x y} {
 }
 
 # Place one small device of the stack and wire it
-# Inner strip, outer strip and gate name their nets; avss or avdd on the outer strip goes to the ring.
+# Inner strip, outer strip and gate name their nets, and avss or avdd on the outer strip goes to the ring.
 proc small {s name model y inner outer gate side} {
     global stack_x
     set suffix [expr {$s < 0 ? "p" : "n"}]

@@ -22,4 +22,4 @@ about 1.5 times that of gain 4. The difference is a common-mode offset of the op
 Not made here, because the bench is outside this change. The loop benches already take each phase's
 CMFB offset from the transient (cmshift), and the noise bench could do the same for phase 1. A copy
 of the ff_hot run with the limit raised to 25 mV (in /tmp, not committed) gave the figure listed in
-ota-gain8-units.md.
+the note "Gain 8's OTA units".

@@ -26,5 +26,5 @@ through the same switch pair, so switching them in takes no charge from the CMFB
 the CMFB keeps exactly the sink gates and loop gain of gain 4. vcmb dips by 0.14 V instead and the
 bias block restores it within about 1 us. In a scratch copy of the ss_hot run with only that
 connection changed, the output common mode was 16 mV high at the first strobe at gain 8 (against
-56 mV), and the rebuilt OTA gave 0.027 mV (0.0023%) on the gain-change bench at ss_hot. In gain 8
-vcmfb settles about 20 mV above vcmb, because the sink units no longer follow it.
+56 mV), and vcmfb settled 20 mV above vcmb in gain 8, because the sink units no longer follow it.
+The rebuilt OTA gave 0.027 mV (0.0023%) on the gain-change bench at ss_hot.

@@ -20,11 +20,12 @@ The sink units take vcmb, the bias that the CMFB steers vcmfb to, and not vcmfb 
 (the note "The sink units on vcmfb upset the first sample at gain 8"). The CMFB therefore steers exactly gain 4's sinks in every mode. The OTA
 has two new ports for the units, mode8 and vcmb.
 
-Each side has its own switches and drivers, all W/L 1/0.5 on avdd. An inverter takes mode8 from
-dvdd, and a cross-coupled NOR pair gives the on and off signals, so that every pull switch opens
-before its pass switch closes and the reverse. Pass switches are NMOS, except the PMOS for ngate
-(about 1.05 V). Each pull switch is two devices in series on the off signal and the inverse of the
-on signal (the note "The loop and noise benches found false operating points in gain 8").
+Each side has its own switches and drivers, all W/L 1/0.5 on avdd. Two inverters take mode8 from
+dvdd and give it back two gate delays late. The on signal is mode8 and its late copy, and the off
+signal is neither, so that every pull switch opens before its pass switch closes and the reverse.
+Pass switches are NMOS, except the PMOS for ngate (about 1.05 V). Each pull switch is two devices in
+series, on the off signal and the inverse of the on signal (the note "The loop and noise benches
+found false operating points with the gain-8 drivers").
 
 ## Size of the step
 

@@ -374,7 +374,8 @@ C {lab_pin.sym} 1220 870 0 1 {name=l945 lab=vbp_off_stack_p}
 C {lab_pin.sym} 1180 900 0 0 {name=l946 lab=units_off_inverted_p}
 C {lab_pin.sym} 1220 930 0 1 {name=l947 lab=vbp_unit_p}
 C {lab_pin.sym} 1220 900 0 1 {name=l948 lab=avdd}
-T {Each pull switch is two in series, on the off signal and the inverse of the on signal,\nso that it conducts only while its pass switch is surely open} 1500 860 0 0 0.2 0.2 {}
+T {Each pull switch is two in series, on the off signal and the inverse of the on signal,
+so that it conducts only while its pass switch is surely open} 1500 860 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1400 900 0 0 {name=Mvbp_holdp L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
@@ -471,9 +472,8 @@ C {lab_pin.sym} 1420 1730 0 1 {name=l999 lab=avss}
 C {lab_pin.sym} 1420 1700 0 1 {name=l1000 lab=avss}
 
 T {Mode 8 drivers on avdd, one set a side} 980 1880 0 0 0.4 0.4 {}
-T {Two inverters take mode8 from dvdd and give it back on avdd, two gate delays late. The on signal is mode8
-and its late copy, the off signal neither, so every pull switch opens before its pass switch closes
-and the reverse. No latch: a cross-coupled pair left the benches' operating points without convergence.} 980 1840 0 0 0.2 0.2 {}
+T {The inverter takes mode8 from dvdd. The cross-coupled NOR pair opens every pull switch before its
+pass switch closes, and the reverse, so that no bias line is ever tied to a rail.} 980 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 2000 0 0 {name=Mmode8_invertedp_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
 C {lab_pin.sym} 1020 1970 0 1 {name=l1001 lab=avdd}
@@ -488,318 +488,290 @@ C {lab_pin.sym} 980 2200 0 0 {name=l1006 lab=mode8}
 C {lab_pin.sym} 1020 2230 0 1 {name=l1007 lab=avss}
 C {lab_pin.sym} 1020 2200 0 1 {name=l1008 lab=avss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2000 0 0 {name=Mmode8_delayedp_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2000 0 0 {name=Munits_onp_pa L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
 C {lab_pin.sym} 1220 1970 0 1 {name=l1009 lab=avdd}
 C {lab_pin.sym} 1180 2000 0 0 {name=l1010 lab=mode8_inverted_p}
-C {lab_pin.sym} 1220 2030 0 1 {name=l1011 lab=mode8_delayed_p}
+C {lab_pin.sym} 1220 2030 0 1 {name=l1011 lab=units_on_stack_p}
 C {lab_pin.sym} 1220 2000 0 1 {name=l1012 lab=avdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=Mmode8_delayedp_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2150 0 0 {name=Munits_onp_pb L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1220 2170 0 1 {name=l1013 lab=mode8_delayed_p}
-C {lab_pin.sym} 1180 2200 0 0 {name=l1014 lab=mode8_inverted_p}
-C {lab_pin.sym} 1220 2230 0 1 {name=l1015 lab=avss}
-C {lab_pin.sym} 1220 2200 0 1 {name=l1016 lab=avss}
+C {lab_pin.sym} 1220 2120 0 1 {name=l1013 lab=units_on_stack_p}
+C {lab_pin.sym} 1180 2150 0 0 {name=l1014 lab=units_off_p}
+C {lab_pin.sym} 1220 2180 0 1 {name=l1015 lab=units_on_p}
+C {lab_pin.sym} 1220 2150 0 1 {name=l1016 lab=avdd}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1400 2000 0 0 {name=Munits_on_invertedp_pa L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2350 0 0 {name=Munits_onp_na L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1420 1970 0 1 {name=l1017 lab=avdd}
-C {lab_pin.sym} 1380 2000 0 0 {name=l1018 lab=mode8}
-C {lab_pin.sym} 1420 2030 0 1 {name=l1019 lab=units_on_inverted_p}
-C {lab_pin.sym} 1420 2000 0 1 {name=l1020 lab=avdd}
+C {lab_pin.sym} 1220 2320 0 1 {name=l1017 lab=units_on_p}
+C {lab_pin.sym} 1180 2350 0 0 {name=l1018 lab=mode8_inverted_p}
+C {lab_pin.sym} 1220 2380 0 1 {name=l1019 lab=avss}
+C {lab_pin.sym} 1220 2350 0 1 {name=l1020 lab=avss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2000 0 0 {name=Munits_on_invertedp_pb L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2350 0 0 {name=Munits_onp_nb L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1620 1970 0 1 {name=l1021 lab=avdd}
-C {lab_pin.sym} 1580 2000 0 0 {name=l1022 lab=mode8_delayed_p}
-C {lab_pin.sym} 1620 2030 0 1 {name=l1023 lab=units_on_inverted_p}
-C {lab_pin.sym} 1620 2000 0 1 {name=l1024 lab=avdd}
+C {lab_pin.sym} 1420 2320 0 1 {name=l1021 lab=units_on_p}
+C {lab_pin.sym} 1380 2350 0 0 {name=l1022 lab=units_off_p}
+C {lab_pin.sym} 1420 2380 0 1 {name=l1023 lab=avss}
+C {lab_pin.sym} 1420 2350 0 1 {name=l1024 lab=avss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1400 2200 0 0 {name=Munits_on_invertedp_na L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2000 0 0 {name=Munits_offp_pa L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1420 2170 0 1 {name=l1025 lab=units_on_inverted_p}
-C {lab_pin.sym} 1380 2200 0 0 {name=l1026 lab=mode8}
-C {lab_pin.sym} 1420 2230 0 1 {name=l1027 lab=units_on_stack_p}
-C {lab_pin.sym} 1420 2200 0 1 {name=l1028 lab=avss}
+C {lab_pin.sym} 1620 1970 0 1 {name=l1025 lab=avdd}
+C {lab_pin.sym} 1580 2000 0 0 {name=l1026 lab=mode8}
+C {lab_pin.sym} 1620 2030 0 1 {name=l1027 lab=units_off_stack_p}
+C {lab_pin.sym} 1620 2000 0 1 {name=l1028 lab=avdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1400 2350 0 0 {name=Munits_on_invertedp_nb L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2150 0 0 {name=Munits_offp_pb L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1420 2320 0 1 {name=l1029 lab=units_on_stack_p}
-C {lab_pin.sym} 1380 2350 0 0 {name=l1030 lab=mode8_delayed_p}
-C {lab_pin.sym} 1420 2380 0 1 {name=l1031 lab=avss}
-C {lab_pin.sym} 1420 2350 0 1 {name=l1032 lab=avss}
+C {lab_pin.sym} 1620 2120 0 1 {name=l1029 lab=units_off_stack_p}
+C {lab_pin.sym} 1580 2150 0 0 {name=l1030 lab=units_on_p}
+C {lab_pin.sym} 1620 2180 0 1 {name=l1031 lab=units_off_p}
+C {lab_pin.sym} 1620 2150 0 1 {name=l1032 lab=avdd}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2000 0 0 {name=Munits_onp_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2350 0 0 {name=Munits_offp_na L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1820 1970 0 1 {name=l1033 lab=avdd}
-C {lab_pin.sym} 1780 2000 0 0 {name=l1034 lab=units_on_inverted_p}
-C {lab_pin.sym} 1820 2030 0 1 {name=l1035 lab=units_on_p}
-C {lab_pin.sym} 1820 2000 0 1 {name=l1036 lab=avdd}
+C {lab_pin.sym} 1620 2320 0 1 {name=l1033 lab=units_off_p}
+C {lab_pin.sym} 1580 2350 0 0 {name=l1034 lab=mode8}
+C {lab_pin.sym} 1620 2380 0 1 {name=l1035 lab=avss}
+C {lab_pin.sym} 1620 2350 0 1 {name=l1036 lab=avss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2200 0 0 {name=Munits_onp_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2350 0 0 {name=Munits_offp_nb L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 1820 2170 0 1 {name=l1037 lab=units_on_p}
-C {lab_pin.sym} 1780 2200 0 0 {name=l1038 lab=units_on_inverted_p}
-C {lab_pin.sym} 1820 2230 0 1 {name=l1039 lab=avss}
-C {lab_pin.sym} 1820 2200 0 1 {name=l1040 lab=avss}
+C {lab_pin.sym} 1820 2320 0 1 {name=l1037 lab=units_off_p}
+C {lab_pin.sym} 1780 2350 0 0 {name=l1038 lab=units_on_p}
+C {lab_pin.sym} 1820 2380 0 1 {name=l1039 lab=avss}
+C {lab_pin.sym} 1820 2350 0 1 {name=l1040 lab=avss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2000 0 0 {name=Munits_offp_pa L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2000 0 0 {name=Munits_on_invertedp_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
 C {lab_pin.sym} 2020 1970 0 1 {name=l1041 lab=avdd}
-C {lab_pin.sym} 1980 2000 0 0 {name=l1042 lab=mode8}
-C {lab_pin.sym} 2020 2030 0 1 {name=l1043 lab=units_off_stack_p}
+C {lab_pin.sym} 1980 2000 0 0 {name=l1042 lab=units_on_p}
+C {lab_pin.sym} 2020 2030 0 1 {name=l1043 lab=units_on_inverted_p}
 C {lab_pin.sym} 2020 2000 0 1 {name=l1044 lab=avdd}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2150 0 0 {name=Munits_offp_pb L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2200 0 0 {name=Munits_on_invertedp_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2020 2120 0 1 {name=l1045 lab=units_off_stack_p}
-C {lab_pin.sym} 1980 2150 0 0 {name=l1046 lab=mode8_delayed_p}
-C {lab_pin.sym} 2020 2180 0 1 {name=l1047 lab=units_off_p}
-C {lab_pin.sym} 2020 2150 0 1 {name=l1048 lab=avdd}
-
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2350 0 0 {name=Munits_offp_na L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2020 2320 0 1 {name=l1049 lab=units_off_p}
-C {lab_pin.sym} 1980 2350 0 0 {name=l1050 lab=mode8}
-C {lab_pin.sym} 2020 2380 0 1 {name=l1051 lab=avss}
-C {lab_pin.sym} 2020 2350 0 1 {name=l1052 lab=avss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 2200 2350 0 0 {name=Munits_offp_nb L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2220 2320 0 1 {name=l1053 lab=units_off_p}
-C {lab_pin.sym} 2180 2350 0 0 {name=l1054 lab=mode8_delayed_p}
-C {lab_pin.sym} 2220 2380 0 1 {name=l1055 lab=avss}
-C {lab_pin.sym} 2220 2350 0 1 {name=l1056 lab=avss}
+C {lab_pin.sym} 2020 2170 0 1 {name=l1045 lab=units_on_inverted_p}
+C {lab_pin.sym} 1980 2200 0 0 {name=l1046 lab=units_on_p}
+C {lab_pin.sym} 2020 2230 0 1 {name=l1047 lab=avss}
+C {lab_pin.sym} 2020 2200 0 1 {name=l1048 lab=avss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2200 2000 0 0 {name=Munits_off_invertedp_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2220 1970 0 1 {name=l1057 lab=avdd}
-C {lab_pin.sym} 2180 2000 0 0 {name=l1058 lab=units_off_p}
-C {lab_pin.sym} 2220 2030 0 1 {name=l1059 lab=units_off_inverted_p}
-C {lab_pin.sym} 2220 2000 0 1 {name=l1060 lab=avdd}
+C {lab_pin.sym} 2220 1970 0 1 {name=l1049 lab=avdd}
+C {lab_pin.sym} 2180 2000 0 0 {name=l1050 lab=units_off_p}
+C {lab_pin.sym} 2220 2030 0 1 {name=l1051 lab=units_off_inverted_p}
+C {lab_pin.sym} 2220 2000 0 1 {name=l1052 lab=avdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2200 2200 0 0 {name=Munits_off_invertedp_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2220 2170 0 1 {name=l1061 lab=units_off_inverted_p}
-C {lab_pin.sym} 2180 2200 0 0 {name=l1062 lab=units_off_p}
-C {lab_pin.sym} 2220 2230 0 1 {name=l1063 lab=avss}
-C {lab_pin.sym} 2220 2200 0 1 {name=l1064 lab=avss}
+C {lab_pin.sym} 2220 2170 0 1 {name=l1053 lab=units_off_inverted_p}
+C {lab_pin.sym} 2180 2200 0 0 {name=l1054 lab=units_off_p}
+C {lab_pin.sym} 2220 2230 0 1 {name=l1055 lab=avss}
+C {lab_pin.sym} 2220 2200 0 1 {name=l1056 lab=avss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=Mvbp_onn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2420 870 0 1 {name=l1065 lab=vbp}
-C {lab_pin.sym} 2380 900 0 0 {name=l1066 lab=units_on_n}
-C {lab_pin.sym} 2420 930 0 1 {name=l1067 lab=vbp_unit_n}
-C {lab_pin.sym} 2420 900 0 1 {name=l1068 lab=avss}
+C {lab_pin.sym} 2420 870 0 1 {name=l1057 lab=vbp}
+C {lab_pin.sym} 2380 900 0 0 {name=l1058 lab=units_on_n}
+C {lab_pin.sym} 2420 930 0 1 {name=l1059 lab=vbp_unit_n}
+C {lab_pin.sym} 2420 900 0 1 {name=l1060 lab=avss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2600 900 0 0 {name=Mvbp_offn L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2620 870 0 1 {name=l1069 lab=vbp_off_stack_n}
-C {lab_pin.sym} 2580 900 0 0 {name=l1070 lab=units_off_inverted_n}
-C {lab_pin.sym} 2620 930 0 1 {name=l1071 lab=vbp_unit_n}
-C {lab_pin.sym} 2620 900 0 1 {name=l1072 lab=avdd}
+C {lab_pin.sym} 2620 870 0 1 {name=l1061 lab=vbp_off_stack_n}
+C {lab_pin.sym} 2580 900 0 0 {name=l1062 lab=units_off_inverted_n}
+C {lab_pin.sym} 2620 930 0 1 {name=l1063 lab=vbp_unit_n}
+C {lab_pin.sym} 2620 900 0 1 {name=l1064 lab=avdd}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2800 900 0 0 {name=Mvbp_holdn L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2820 870 0 1 {name=l1073 lab=avdd}
-C {lab_pin.sym} 2780 900 0 0 {name=l1074 lab=units_on_n}
-C {lab_pin.sym} 2820 930 0 1 {name=l1075 lab=vbp_off_stack_n}
-C {lab_pin.sym} 2820 900 0 1 {name=l1076 lab=avdd}
+C {lab_pin.sym} 2820 870 0 1 {name=l1065 lab=avdd}
+C {lab_pin.sym} 2780 900 0 0 {name=l1066 lab=units_on_n}
+C {lab_pin.sym} 2820 930 0 1 {name=l1067 lab=vbp_off_stack_n}
+C {lab_pin.sym} 2820 900 0 1 {name=l1068 lab=avdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1100 0 0 {name=Mpgate_onn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2420 1070 0 1 {name=l1077 lab=pgaten}
-C {lab_pin.sym} 2380 1100 0 0 {name=l1078 lab=units_on_n}
-C {lab_pin.sym} 2420 1130 0 1 {name=l1079 lab=pgate_unit_n}
-C {lab_pin.sym} 2420 1100 0 1 {name=l1080 lab=avss}
+C {lab_pin.sym} 2420 1070 0 1 {name=l1069 lab=pgaten}
+C {lab_pin.sym} 2380 1100 0 0 {name=l1070 lab=units_on_n}
+C {lab_pin.sym} 2420 1130 0 1 {name=l1071 lab=pgate_unit_n}
+C {lab_pin.sym} 2420 1100 0 1 {name=l1072 lab=avss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2600 1100 0 0 {name=Mpgate_offn L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2620 1070 0 1 {name=l1081 lab=pgate_off_stack_n}
-C {lab_pin.sym} 2580 1100 0 0 {name=l1082 lab=units_off_inverted_n}
-C {lab_pin.sym} 2620 1130 0 1 {name=l1083 lab=pgate_unit_n}
-C {lab_pin.sym} 2620 1100 0 1 {name=l1084 lab=avdd}
+C {lab_pin.sym} 2620 1070 0 1 {name=l1073 lab=pgate_off_stack_n}
+C {lab_pin.sym} 2580 1100 0 0 {name=l1074 lab=units_off_inverted_n}
+C {lab_pin.sym} 2620 1130 0 1 {name=l1075 lab=pgate_unit_n}
+C {lab_pin.sym} 2620 1100 0 1 {name=l1076 lab=avdd}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2800 1100 0 0 {name=Mpgate_holdn L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2820 1070 0 1 {name=l1085 lab=avdd}
-C {lab_pin.sym} 2780 1100 0 0 {name=l1086 lab=units_on_n}
-C {lab_pin.sym} 2820 1130 0 1 {name=l1087 lab=pgate_off_stack_n}
-C {lab_pin.sym} 2820 1100 0 1 {name=l1088 lab=avdd}
+C {lab_pin.sym} 2820 1070 0 1 {name=l1077 lab=avdd}
+C {lab_pin.sym} 2780 1100 0 0 {name=l1078 lab=units_on_n}
+C {lab_pin.sym} 2820 1130 0 1 {name=l1079 lab=pgate_off_stack_n}
+C {lab_pin.sym} 2820 1100 0 1 {name=l1080 lab=avdd}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2400 1300 0 0 {name=Mngate_onn L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2420 1270 0 1 {name=l1089 lab=ngaten}
-C {lab_pin.sym} 2380 1300 0 0 {name=l1090 lab=units_on_inverted_n}
-C {lab_pin.sym} 2420 1330 0 1 {name=l1091 lab=ngate_unit_n}
-C {lab_pin.sym} 2420 1300 0 1 {name=l1092 lab=avdd}
+C {lab_pin.sym} 2420 1270 0 1 {name=l1081 lab=ngaten}
+C {lab_pin.sym} 2380 1300 0 0 {name=l1082 lab=units_on_inverted_n}
+C {lab_pin.sym} 2420 1330 0 1 {name=l1083 lab=ngate_unit_n}
+C {lab_pin.sym} 2420 1300 0 1 {name=l1084 lab=avdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2600 1300 0 0 {name=Mngate_offn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2620 1270 0 1 {name=l1093 lab=ngate_unit_n}
-C {lab_pin.sym} 2580 1300 0 0 {name=l1094 lab=units_off_n}
-C {lab_pin.sym} 2620 1330 0 1 {name=l1095 lab=ngate_off_stack_n}
-C {lab_pin.sym} 2620 1300 0 1 {name=l1096 lab=avss}
+C {lab_pin.sym} 2620 1270 0 1 {name=l1085 lab=ngate_unit_n}
+C {lab_pin.sym} 2580 1300 0 0 {name=l1086 lab=units_off_n}
+C {lab_pin.sym} 2620 1330 0 1 {name=l1087 lab=ngate_off_stack_n}
+C {lab_pin.sym} 2620 1300 0 1 {name=l1088 lab=avss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1300 0 0 {name=Mngate_holdn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2820 1270 0 1 {name=l1097 lab=ngate_off_stack_n}
-C {lab_pin.sym} 2780 1300 0 0 {name=l1098 lab=units_on_inverted_n}
-C {lab_pin.sym} 2820 1330 0 1 {name=l1099 lab=avss}
-C {lab_pin.sym} 2820 1300 0 1 {name=l1100 lab=avss}
+C {lab_pin.sym} 2820 1270 0 1 {name=l1089 lab=ngate_off_stack_n}
+C {lab_pin.sym} 2780 1300 0 0 {name=l1090 lab=units_on_inverted_n}
+C {lab_pin.sym} 2820 1330 0 1 {name=l1091 lab=avss}
+C {lab_pin.sym} 2820 1300 0 1 {name=l1092 lab=avss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1500 0 0 {name=Mvcmb_onn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2420 1470 0 1 {name=l1101 lab=vcmb}
-C {lab_pin.sym} 2380 1500 0 0 {name=l1102 lab=units_on_n}
-C {lab_pin.sym} 2420 1530 0 1 {name=l1103 lab=vcmb_unit_n}
-C {lab_pin.sym} 2420 1500 0 1 {name=l1104 lab=avss}
+C {lab_pin.sym} 2420 1470 0 1 {name=l1093 lab=vcmb}
+C {lab_pin.sym} 2380 1500 0 0 {name=l1094 lab=units_on_n}
+C {lab_pin.sym} 2420 1530 0 1 {name=l1095 lab=vcmb_unit_n}
+C {lab_pin.sym} 2420 1500 0 1 {name=l1096 lab=avss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2600 1500 0 0 {name=Mvcmb_offn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2620 1470 0 1 {name=l1105 lab=vcmb_unit_n}
-C {lab_pin.sym} 2580 1500 0 0 {name=l1106 lab=units_off_n}
-C {lab_pin.sym} 2620 1530 0 1 {name=l1107 lab=vcmb_off_stack_n}
-C {lab_pin.sym} 2620 1500 0 1 {name=l1108 lab=avss}
+C {lab_pin.sym} 2620 1470 0 1 {name=l1097 lab=vcmb_unit_n}
+C {lab_pin.sym} 2580 1500 0 0 {name=l1098 lab=units_off_n}
+C {lab_pin.sym} 2620 1530 0 1 {name=l1099 lab=vcmb_off_stack_n}
+C {lab_pin.sym} 2620 1500 0 1 {name=l1100 lab=avss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1500 0 0 {name=Mvcmb_holdn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2820 1470 0 1 {name=l1109 lab=vcmb_off_stack_n}
-C {lab_pin.sym} 2780 1500 0 0 {name=l1110 lab=units_on_inverted_n}
-C {lab_pin.sym} 2820 1530 0 1 {name=l1111 lab=avss}
-C {lab_pin.sym} 2820 1500 0 1 {name=l1112 lab=avss}
+C {lab_pin.sym} 2820 1470 0 1 {name=l1101 lab=vcmb_off_stack_n}
+C {lab_pin.sym} 2780 1500 0 0 {name=l1102 lab=units_on_inverted_n}
+C {lab_pin.sym} 2820 1530 0 1 {name=l1103 lab=avss}
+C {lab_pin.sym} 2820 1500 0 1 {name=l1104 lab=avss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1700 0 0 {name=Mvbn_onn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2420 1670 0 1 {name=l1113 lab=vbn}
-C {lab_pin.sym} 2380 1700 0 0 {name=l1114 lab=units_on_n}
-C {lab_pin.sym} 2420 1730 0 1 {name=l1115 lab=vbn_unit_n}
-C {lab_pin.sym} 2420 1700 0 1 {name=l1116 lab=avss}
+C {lab_pin.sym} 2420 1670 0 1 {name=l1105 lab=vbn}
+C {lab_pin.sym} 2380 1700 0 0 {name=l1106 lab=units_on_n}
+C {lab_pin.sym} 2420 1730 0 1 {name=l1107 lab=vbn_unit_n}
+C {lab_pin.sym} 2420 1700 0 1 {name=l1108 lab=avss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2600 1700 0 0 {name=Mvbn_offn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2620 1670 0 1 {name=l1117 lab=vbn_unit_n}
-C {lab_pin.sym} 2580 1700 0 0 {name=l1118 lab=units_off_n}
-C {lab_pin.sym} 2620 1730 0 1 {name=l1119 lab=vbn_off_stack_n}
-C {lab_pin.sym} 2620 1700 0 1 {name=l1120 lab=avss}
+C {lab_pin.sym} 2620 1670 0 1 {name=l1109 lab=vbn_unit_n}
+C {lab_pin.sym} 2580 1700 0 0 {name=l1110 lab=units_off_n}
+C {lab_pin.sym} 2620 1730 0 1 {name=l1111 lab=vbn_off_stack_n}
+C {lab_pin.sym} 2620 1700 0 1 {name=l1112 lab=avss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1700 0 0 {name=Mvbn_holdn L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2820 1670 0 1 {name=l1121 lab=vbn_off_stack_n}
-C {lab_pin.sym} 2780 1700 0 0 {name=l1122 lab=units_on_inverted_n}
-C {lab_pin.sym} 2820 1730 0 1 {name=l1123 lab=avss}
-C {lab_pin.sym} 2820 1700 0 1 {name=l1124 lab=avss}
+C {lab_pin.sym} 2820 1670 0 1 {name=l1113 lab=vbn_off_stack_n}
+C {lab_pin.sym} 2780 1700 0 0 {name=l1114 lab=units_on_inverted_n}
+C {lab_pin.sym} 2820 1730 0 1 {name=l1115 lab=avss}
+C {lab_pin.sym} 2820 1700 0 1 {name=l1116 lab=avss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2400 2000 0 0 {name=Mmode8_invertedn_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2420 1970 0 1 {name=l1125 lab=avdd}
-C {lab_pin.sym} 2380 2000 0 0 {name=l1126 lab=mode8}
-C {lab_pin.sym} 2420 2030 0 1 {name=l1127 lab=mode8_inverted_n}
-C {lab_pin.sym} 2420 2000 0 1 {name=l1128 lab=avdd}
+C {lab_pin.sym} 2420 1970 0 1 {name=l1117 lab=avdd}
+C {lab_pin.sym} 2380 2000 0 0 {name=l1118 lab=mode8}
+C {lab_pin.sym} 2420 2030 0 1 {name=l1119 lab=mode8_inverted_n}
+C {lab_pin.sym} 2420 2000 0 1 {name=l1120 lab=avdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2400 2200 0 0 {name=Mmode8_invertedn_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2420 2170 0 1 {name=l1129 lab=mode8_inverted_n}
-C {lab_pin.sym} 2380 2200 0 0 {name=l1130 lab=mode8}
-C {lab_pin.sym} 2420 2230 0 1 {name=l1131 lab=avss}
-C {lab_pin.sym} 2420 2200 0 1 {name=l1132 lab=avss}
+C {lab_pin.sym} 2420 2170 0 1 {name=l1121 lab=mode8_inverted_n}
+C {lab_pin.sym} 2380 2200 0 0 {name=l1122 lab=mode8}
+C {lab_pin.sym} 2420 2230 0 1 {name=l1123 lab=avss}
+C {lab_pin.sym} 2420 2200 0 1 {name=l1124 lab=avss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2600 2000 0 0 {name=Mmode8_delayedn_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2600 2000 0 0 {name=Munits_onn_pa L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2620 1970 0 1 {name=l1133 lab=avdd}
-C {lab_pin.sym} 2580 2000 0 0 {name=l1134 lab=mode8_inverted_n}
-C {lab_pin.sym} 2620 2030 0 1 {name=l1135 lab=mode8_delayed_n}
-C {lab_pin.sym} 2620 2000 0 1 {name=l1136 lab=avdd}
+C {lab_pin.sym} 2620 1970 0 1 {name=l1125 lab=avdd}
+C {lab_pin.sym} 2580 2000 0 0 {name=l1126 lab=mode8_inverted_n}
+C {lab_pin.sym} 2620 2030 0 1 {name=l1127 lab=units_on_stack_n}
+C {lab_pin.sym} 2620 2000 0 1 {name=l1128 lab=avdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2600 2200 0 0 {name=Mmode8_delayedn_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2600 2150 0 0 {name=Munits_onn_pb L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2620 2170 0 1 {name=l1137 lab=mode8_delayed_n}
-C {lab_pin.sym} 2580 2200 0 0 {name=l1138 lab=mode8_inverted_n}
-C {lab_pin.sym} 2620 2230 0 1 {name=l1139 lab=avss}
-C {lab_pin.sym} 2620 2200 0 1 {name=l1140 lab=avss}
+C {lab_pin.sym} 2620 2120 0 1 {name=l1129 lab=units_on_stack_n}
+C {lab_pin.sym} 2580 2150 0 0 {name=l1130 lab=units_off_n}
+C {lab_pin.sym} 2620 2180 0 1 {name=l1131 lab=units_on_n}
+C {lab_pin.sym} 2620 2150 0 1 {name=l1132 lab=avdd}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2800 2000 0 0 {name=Munits_on_invertedn_pa L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2600 2350 0 0 {name=Munits_onn_na L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2820 1970 0 1 {name=l1141 lab=avdd}
-C {lab_pin.sym} 2780 2000 0 0 {name=l1142 lab=mode8}
-C {lab_pin.sym} 2820 2030 0 1 {name=l1143 lab=units_on_inverted_n}
-C {lab_pin.sym} 2820 2000 0 1 {name=l1144 lab=avdd}
+C {lab_pin.sym} 2620 2320 0 1 {name=l1133 lab=units_on_n}
+C {lab_pin.sym} 2580 2350 0 0 {name=l1134 lab=mode8_inverted_n}
+C {lab_pin.sym} 2620 2380 0 1 {name=l1135 lab=avss}
+C {lab_pin.sym} 2620 2350 0 1 {name=l1136 lab=avss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 3000 2000 0 0 {name=Munits_on_invertedn_pb L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2800 2350 0 0 {name=Munits_onn_nb L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 3020 1970 0 1 {name=l1145 lab=avdd}
-C {lab_pin.sym} 2980 2000 0 0 {name=l1146 lab=mode8_delayed_n}
-C {lab_pin.sym} 3020 2030 0 1 {name=l1147 lab=units_on_inverted_n}
-C {lab_pin.sym} 3020 2000 0 1 {name=l1148 lab=avdd}
+C {lab_pin.sym} 2820 2320 0 1 {name=l1137 lab=units_on_n}
+C {lab_pin.sym} 2780 2350 0 0 {name=l1138 lab=units_off_n}
+C {lab_pin.sym} 2820 2380 0 1 {name=l1139 lab=avss}
+C {lab_pin.sym} 2820 2350 0 1 {name=l1140 lab=avss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2800 2200 0 0 {name=Munits_on_invertedn_na L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2000 0 0 {name=Munits_offn_pa L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2820 2170 0 1 {name=l1149 lab=units_on_inverted_n}
-C {lab_pin.sym} 2780 2200 0 0 {name=l1150 lab=mode8}
-C {lab_pin.sym} 2820 2230 0 1 {name=l1151 lab=units_on_stack_n}
-C {lab_pin.sym} 2820 2200 0 1 {name=l1152 lab=avss}
+C {lab_pin.sym} 3020 1970 0 1 {name=l1141 lab=avdd}
+C {lab_pin.sym} 2980 2000 0 0 {name=l1142 lab=mode8}
+C {lab_pin.sym} 3020 2030 0 1 {name=l1143 lab=units_off_stack_n}
+C {lab_pin.sym} 3020 2000 0 1 {name=l1144 lab=avdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2800 2350 0 0 {name=Munits_on_invertedn_nb L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2150 0 0 {name=Munits_offn_pb L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 2820 2320 0 1 {name=l1153 lab=units_on_stack_n}
-C {lab_pin.sym} 2780 2350 0 0 {name=l1154 lab=mode8_delayed_n}
-C {lab_pin.sym} 2820 2380 0 1 {name=l1155 lab=avss}
-C {lab_pin.sym} 2820 2350 0 1 {name=l1156 lab=avss}
+C {lab_pin.sym} 3020 2120 0 1 {name=l1145 lab=units_off_stack_n}
+C {lab_pin.sym} 2980 2150 0 0 {name=l1146 lab=units_on_n}
+C {lab_pin.sym} 3020 2180 0 1 {name=l1147 lab=units_off_n}
+C {lab_pin.sym} 3020 2150 0 1 {name=l1148 lab=avdd}
 
-C {sky130_fd_pr/pfet_01v8.sym} 3200 2000 0 0 {name=Munits_onn_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2350 0 0 {name=Munits_offn_na L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 3220 1970 0 1 {name=l1157 lab=avdd}
-C {lab_pin.sym} 3180 2000 0 0 {name=l1158 lab=units_on_inverted_n}
-C {lab_pin.sym} 3220 2030 0 1 {name=l1159 lab=units_on_n}
-C {lab_pin.sym} 3220 2000 0 1 {name=l1160 lab=avdd}
+C {lab_pin.sym} 3020 2320 0 1 {name=l1149 lab=units_off_n}
+C {lab_pin.sym} 2980 2350 0 0 {name=l1150 lab=mode8}
+C {lab_pin.sym} 3020 2380 0 1 {name=l1151 lab=avss}
+C {lab_pin.sym} 3020 2350 0 1 {name=l1152 lab=avss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 3200 2200 0 0 {name=Munits_onn_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3200 2350 0 0 {name=Munits_offn_nb L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 3220 2170 0 1 {name=l1161 lab=units_on_n}
-C {lab_pin.sym} 3180 2200 0 0 {name=l1162 lab=units_on_inverted_n}
-C {lab_pin.sym} 3220 2230 0 1 {name=l1163 lab=avss}
-C {lab_pin.sym} 3220 2200 0 1 {name=l1164 lab=avss}
+C {lab_pin.sym} 3220 2320 0 1 {name=l1153 lab=units_off_n}
+C {lab_pin.sym} 3180 2350 0 0 {name=l1154 lab=units_on_n}
+C {lab_pin.sym} 3220 2380 0 1 {name=l1155 lab=avss}
+C {lab_pin.sym} 3220 2350 0 1 {name=l1156 lab=avss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 3400 2000 0 0 {name=Munits_offn_pa L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3400 2000 0 0 {name=Munits_on_invertedn_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 3420 1970 0 1 {name=l1165 lab=avdd}
-C {lab_pin.sym} 3380 2000 0 0 {name=l1166 lab=mode8}
-C {lab_pin.sym} 3420 2030 0 1 {name=l1167 lab=units_off_stack_n}
-C {lab_pin.sym} 3420 2000 0 1 {name=l1168 lab=avdd}
+C {lab_pin.sym} 3420 1970 0 1 {name=l1157 lab=avdd}
+C {lab_pin.sym} 3380 2000 0 0 {name=l1158 lab=units_on_n}
+C {lab_pin.sym} 3420 2030 0 1 {name=l1159 lab=units_on_inverted_n}
+C {lab_pin.sym} 3420 2000 0 1 {name=l1160 lab=avdd}
 
-C {sky130_fd_pr/pfet_01v8.sym} 3400 2150 0 0 {name=Munits_offn_pb L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3400 2200 0 0 {name=Munits_on_invertedn_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 3420 2120 0 1 {name=l1169 lab=units_off_stack_n}
-C {lab_pin.sym} 3380 2150 0 0 {name=l1170 lab=mode8_delayed_n}
-C {lab_pin.sym} 3420 2180 0 1 {name=l1171 lab=units_off_n}
-C {lab_pin.sym} 3420 2150 0 1 {name=l1172 lab=avdd}
-
-C {sky130_fd_pr/nfet_01v8.sym} 3400 2350 0 0 {name=Munits_offn_na L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 3420 2320 0 1 {name=l1173 lab=units_off_n}
-C {lab_pin.sym} 3380 2350 0 0 {name=l1174 lab=mode8}
-C {lab_pin.sym} 3420 2380 0 1 {name=l1175 lab=avss}
-C {lab_pin.sym} 3420 2350 0 1 {name=l1176 lab=avss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 3600 2350 0 0 {name=Munits_offn_nb L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 3620 2320 0 1 {name=l1177 lab=units_off_n}
-C {lab_pin.sym} 3580 2350 0 0 {name=l1178 lab=mode8_delayed_n}
-C {lab_pin.sym} 3620 2380 0 1 {name=l1179 lab=avss}
-C {lab_pin.sym} 3620 2350 0 1 {name=l1180 lab=avss}
+C {lab_pin.sym} 3420 2170 0 1 {name=l1161 lab=units_on_inverted_n}
+C {lab_pin.sym} 3380 2200 0 0 {name=l1162 lab=units_on_n}
+C {lab_pin.sym} 3420 2230 0 1 {name=l1163 lab=avss}
+C {lab_pin.sym} 3420 2200 0 1 {name=l1164 lab=avss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 3600 2000 0 0 {name=Munits_off_invertedn_p L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 3620 1970 0 1 {name=l1181 lab=avdd}
-C {lab_pin.sym} 3580 2000 0 0 {name=l1182 lab=units_off_n}
-C {lab_pin.sym} 3620 2030 0 1 {name=l1183 lab=units_off_inverted_n}
-C {lab_pin.sym} 3620 2000 0 1 {name=l1184 lab=avdd}
+C {lab_pin.sym} 3620 1970 0 1 {name=l1165 lab=avdd}
+C {lab_pin.sym} 3580 2000 0 0 {name=l1166 lab=units_off_n}
+C {lab_pin.sym} 3620 2030 0 1 {name=l1167 lab=units_off_inverted_n}
+C {lab_pin.sym} 3620 2000 0 1 {name=l1168 lab=avdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3600 2200 0 0 {name=Munits_off_invertedn_n L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58}
-C {lab_pin.sym} 3620 2170 0 1 {name=l1185 lab=units_off_inverted_n}
-C {lab_pin.sym} 3580 2200 0 0 {name=l1186 lab=units_off_n}
-C {lab_pin.sym} 3620 2230 0 1 {name=l1187 lab=avss}
-C {lab_pin.sym} 3620 2200 0 1 {name=l1188 lab=avss}
+C {lab_pin.sym} 3620 2170 0 1 {name=l1169 lab=units_off_inverted_n}
+C {lab_pin.sym} 3580 2200 0 0 {name=l1170 lab=units_off_n}
+C {lab_pin.sym} 3620 2230 0 1 {name=l1171 lab=avss}
+C {lab_pin.sym} 3620 2200 0 1 {name=l1172 lab=avss}
 

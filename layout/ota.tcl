@@ -225,8 +225,8 @@ set mnc_sink 17.5
 set mnc_out 21.0
 
 # Set the rails and rings
-set ring_x 66.8
-set ring_strap 66.715
+set ring_x 66.0
+set ring_strap 65.915
 set ntap_bottom 29.2
 set ntap_top 62.97
 set ptap_bottom -6.3
@@ -585,7 +585,7 @@ set track_first 54.6
 set track_pitch 0.8
 set mode8_y -7.5
 set vcmb_y -8.3
-set track_nets {on off onb offb m8b mode8 vbp_unit pgate_unit ngate_unit vcmb_unit vbn_unit vbp pgate ngate m8d}
+set track_nets {on off onb offb m8b mode8 vbp_unit pgate_unit ngate_unit vcmb_unit vbn_unit vbp pgate ngate}
 
 proc track {s net} {
     global track_nets track_first track_pitch
@@ -770,12 +770,12 @@ proc units {s} {
     small $s XMpgate_on $n -2.64 pgate_unit pgate on 1
     small $s XMmode8_inverted_n $n -0.19 m8b avss mode8 1
     small $s XMvcmb_on $n 2.75 "" vcmb_unit on 1
-    small $s XMmode8_delayed_n $n 4.91 m8d avss m8b -1
-    small $s XMunits_on_n $n 7.06 on avss onb 1
+    small $s XMunits_on_na $n 4.91 on avss m8b -1
+    small $s XMunits_on_nb $n 7.06 on avss off 1
     small $s XMunits_off_na $n 9.21 off avss mode8 1
-    small $s XMunits_off_nb $n 11.36 off avss m8d -1
-    small $s XMunits_off_inverted_n $n 13.51 offb avss off 1
-    series $s XMunits_on_inverted_n $n 15.66 onb mode8 m8d
+    small $s XMunits_off_nb $n 11.36 off avss on -1
+    small $s XMunits_on_inverted_n $n 13.51 onb avss on 1
+    small $s XMunits_off_inverted_n $n 15.66 offb avss off 1
     series $s XMngate_off $n 17.81 ngate_unit off onb
     series $s XMvcmb_off $n 19.96 vcmb_unit off onb
     series $s XMvbn_off $n 22.11 vbn_unit off onb
@@ -784,15 +784,13 @@ proc units {s} {
     # Stack the PMOS switches and drivers
     set p sky130_fd_pr__pfet_01v8
     small $s XMmode8_inverted_p $p 30.67 m8b avdd mode8 1
-    small $s XMmode8_delayed_p $p 33.97 m8d avdd m8b 1
-    series $s XMunits_off_p $p 36.32 off m8d mode8
-    small $s XMunits_on_inverted_pa $p 38.67 onb avdd mode8 1
-    small $s XMunits_on_inverted_pb $p 41.02 onb avdd m8d 1
+    small $s XMunits_on_inverted_p $p 33.97 onb avdd on 1
+    series $s XMunits_on_p $p 36.32 on off m8b
+    series $s XMunits_off_p $p 38.67 off on mode8
+    small $s XMunits_off_inverted_p $p 41.02 offb avdd off 1
     series $s XMvbp_off $p 43.37 vbp_unit offb on
     series $s XMpgate_off $p 45.72 pgate_unit offb on
     small $s XMngate_on $p 48.07 ngate_unit ngate onb 1
-    small $s XMunits_on_p $p 52.0 on avdd onb 1
-    small $s XMunits_off_inverted_p $p 54.35 offb avdd off 1
 
     # Take mode8 in from the line below the ring
     via2 [track $s mode8] $mode8_y

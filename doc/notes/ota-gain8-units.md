@@ -20,12 +20,11 @@ The sink units take vcmb, the bias that the CMFB steers vcmfb to, and not vcmfb 
 (the note "The sink units on vcmfb upset the first sample at gain 8"). The CMFB therefore steers exactly gain 4's sinks in every mode. The OTA
 has two new ports for the units, mode8 and vcmb.
 
-Each side has its own switches and drivers, all W/L 1/0.5 on avdd. Two inverters take mode8 from
-dvdd and give it back two gate delays late. The on signal is mode8 and its late copy, and the off
-signal is neither, so that every pull switch opens before its pass switch closes and the reverse.
-Pass switches are NMOS, except the PMOS for ngate (about 1.05 V). Each pull switch is two devices in
-series, on the off signal and the inverse of the on signal (the note "The loop and noise benches
-found false operating points with the gain-8 drivers").
+Each side has its own switches and drivers, all W/L 1/0.5 on avdd. An inverter takes mode8 from
+dvdd, and a cross-coupled NOR pair gives the on and off signals, so that every pull switch opens
+before its pass switch closes and the reverse. Pass switches are NMOS, except the PMOS for ngate
+(about 1.05 V). Each pull switch is two devices in series, on the off signal and the inverse of the
+on signal (the note "The loop and noise benches found false operating points in gain 8").
 
 ## Size of the step
 
@@ -68,9 +67,9 @@ its supply current 0.4546 mA, as before the units were added.
 
 ## Runs
 
-Every figure below comes from `signoff sim signoff/howcap.toml` (or `signoff run signoff/ota.toml`)
-on the final OTA, with the OTA and CMFB extracted and the bias, switches and capacitor array as
-schematics, one bench and one corner a run.
+Every figure below comes from `signoff sim signoff/howcap.toml` on the final OTA, with the OTA and
+CMFB extracted and the bias, switches and capacitor array as schematics, one bench and one corner a
+run. Runs whose bench found no operating point are listed as giving no figure.
 
 | Bench and row | Corners | Figure | Before the units |
 |---|---|---|---|
@@ -87,13 +86,25 @@ schematics, one bench and one corner a run.
 | settle, gain 4 (%) | tt, ss_cold, ss_hot, ff_hot | 0.0041, 0.0066, 0.0088, 0.0047 | 0.0088 at ss_hot |
 | current_core, avdd (mA) | tt, gains 2, 4, 8 | 0.4471, 0.4472, 0.6122 | |
 | current, whole stage, gain 4 (mA) | tt | 0.44721 | 0.4472 |
-| noise, gain 4, 125 C (uV) | tt | 97.89 | |
+| loop_dm, gain 4, every state (deg) | ss_cold | 111.6, 85.5, 82.6, 64.9, 61.6 | strobe 70.6, cycle 15 67.3 |
+| loop_cm, gain 4 | tt, ss_cold, ss_hot, ff_hot | at least 74.0 (ss_cold, strobe) | 74.1 (ss_cold, strobe) |
+| loop_dm, gain 2, every state (deg) | ss_cold | 96.2, 86.8, 85.4, 67.5, 65.1 | strobe 72.9, cycle 15 70.4 |
+| loop_cm, gain 2 | tt, ss_cold, ss_hot, ff_hot | at least 76.6 (ss_cold, strobe) | 76.6 (ss_cold, strobe) |
+| noise, gain 4, 125 C (uV) | tt, ss_hot, ff_hot | 97.89, 95.76, 101.27 | 100.4 at ff_hot |
+| noise, gain 2, 125 C (uV) | ss_hot, ff_hot | 121.95, 129.1 | 127.6 at ff_hot |
+| noise, gain 2, 125 C (uV) | tt | no figure (the note "The loop and noise benches found false operating points in gain 8") | |
+| settle and gain, gain 2 (%) | ss_hot | 0.0046, 0.00032 | 0.0047, 0.00032 |
 
 The loop states are listed in the order phase 2, phase 1, phase 1 without the ADC capacitor, after
-the strobe and cycle 15. The units cost gain 8 most margin in the differential loop's light-load
-states at ss_cold (cycle 15 at 61.6 degrees against the row's 55), because the input pair's gm rises
-with the tail current while the compensation stays. The figures before the units come from the CI
-run of commit 02c80dd and, for the step bench, from the note "The idle gain-2 compensation plates clamped the output".
+the strobe and cycle 15. Every loop state of gains 2, 4 and 8 meets its row at all four corners, and
+the loop_dm rows of gain 8 at tt, ss_hot and ff_hot keep at least 74.1 degrees. The differential
+loop's light-load states at ss_cold lost about 6 degrees in every gain (cycle 15 at 61.6 degrees in
+gains 4 and 8 against the row's 55). In gains 2 and 4 the units are off, and the loss comes from the
+capacitance that they and their straps add to the fold nodes. The extraction puts the wiring
+capacitance of each fold node at 195 fF against 151 fF before, and the units' drain junctions come
+on top. In gain 8 the input pair's gm also rises with the tail current while the compensation
+stays. The figures before the units come from the CI run of commit 02c80dd and, for the step bench,
+from the note "The idle gain-2 compensation plates clamped the output".
 
 A copy of the noise bench at ff_hot with its phase-1 limit raised from 20 to 25 mV (in /tmp, not
 committed) gave 95.41 uV in gain 8, with the operating point 20.1 mV from the transient.
@@ -104,7 +115,7 @@ Each side of layout/ota.tcl has a column outside the booster devices: the source
 source row, the cascode units beside their cascodes, the tail unit in the lower tail row and the
 sink units at the ends of the sink rows, all in the orientation and finger size of the rows they
 copy. Beyond them a stack of small devices holds the drivers and switches, and metal3 tracks carry
-their nets; mode8 and vcmb come in on metal2 below the substrate ring. The input pair, its common
+their nets. mode8 and vcmb come in on metal2 below the substrate ring. The input pair, its common
 centroid and the rest of the drawing are unchanged, except that the tap rings and the fold, sink
 and supply straps reach out to the column. The OTA's area grew from 4775 to 9682 um2
 (`signoff run signoff/ota.toml`, which gives SIGNOFF PASS with DRC, LVS and ota_dc_gain in gains 4

@@ -19,7 +19,8 @@ about 1.5 times that of gain 4. The difference is a common-mode offset of the op
 
 ## Fix
 
-Not made here, because the bench is outside this change. The loop benches already take each phase's
-CMFB offset from the transient (cmshift), and the noise bench could do the same for phase 1. A copy
-of the ff_hot run with the limit raised to 25 mV (in /tmp, not committed) gave the figure listed in
-the note "Gain 8's OTA units".
+The noise bench now takes the CMFB's phase-1 offset from the transient, as the loop benches do: the
+DC path of vcmfb adds cmshift, the transient's vcmfb less vcmb and the output common mode less the
+input's, read before phi1a opens. With it the phase-1 operating point lies 0.016 mV from the
+transient at tt in gain 4 (12.7 mV before), and gain 8 at ff_hot, 125 C, gives 94.41 uV with the
+gain-8 units (`signoff sim`, OTA and CMFB extracted). Gain 4 at tt, 125 C, stays at 96.9 uV.

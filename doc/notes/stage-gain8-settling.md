@@ -23,3 +23,6 @@ gains 4 and 8 (stage-comp-plate-clamp.md); the same fault slowed gain 4.
 The clamp fix of stage-comp-plate-clamp.md. With it gain 8 settles to 0.074%
 at its worst corner (ss_hot) on the present OTA, and the bias step was not
 built.
+
+The gain-8 units were added later, when the drawn switches and array were still to add their load
+(note "Gain 8's OTA units"), and gain 8 now settles to 0.025% at ss_hot.

@@ -508,9 +508,10 @@ from the list above.
      - Every record is cut to what its rows need and starts from a settled
        state. Another integration method is used only where finding 45
        allows it. The small configurations run beside the large one.
-     - The time of the next CI run, against the pending item
-       ``stage_runtime``. The shorter records are not built yet, so no run
-       covers this finding so far.
+     - The CI run of commit 84c9d68 on a clean clone with an empty HOME,
+       which took 25.2 minutes on 8 cores (sine 10.25 us, start-up six
+       strobes after the release, psrr one ripple period after two samples,
+       the small configurations beside the large one).
    * - 42
      - Gain 8 has the least margin of any mode, and its accuracy depends
        steeply on the source
@@ -526,10 +527,10 @@ from the list above.
        largest source that keeps the gain error within 0.5% and the settling
        within 0.1%, for the datasheet.
      - Rows ``gain_error_modes`` and ``settling_modes`` in gain 8, every
-       corner, and the recorded source sweep. The sweep was run once on the
-       design without the speed-up (commit 2f4cfd6): gain 8 keeps both limits
-       up to 5 kOhm at ss_hot, and its settling error is 0.29% at 10 kOhm. It
-       is to be run again on the design with the speed-up.
+       corner, and the recorded source sweep. With the speed-up (commit
+       84c9d68) gain 8 settles to 0.025% at ss_hot with 5 kOhm, keeps both
+       limits up to 5 kOhm there, and misses the settling limit at 10 kOhm
+       (0.124%); gains 2 and 4 keep both limits up to 20 kOhm.
    * - 43
      - More current per device cannot speed up gain 8 at ss_hot
      - Settle bench in gain 8 at ss_hot, schematic core, every mirror scaled:
@@ -543,8 +544,10 @@ from the list above.
        keep the current density and headroom of gain 4. They are sized from a
        settle sweep at ss_hot for 0.04%, and each output stack keeps 50 mV at
        ss_hot in gain 8.
-     - The OTA bench's headroom figures in gain 8 and the settling rows, once
-       the units are built. Neither exists in the design reviewed here.
+     - Row ``ota_headroom_gain8`` (OTA bench in gain 8, every corner) and the
+       settling rows. Units of +50% were built, and in the CI run of commit
+       84c9d68 gain 8 settled to 0.025% at ss_hot with at least 50 mV in
+       each output stack.
    * - 44
      - The shorter records alone do not bring the CI run within 30 minutes
      - At 60 to 80 s a simulated microsecond, the sine bench (9 to 11 us)
@@ -555,8 +558,8 @@ from the list above.
      - The bench budgets are set from the measured rate, a cheaper
        integration method is used where finding 45 allows it, and the
        run-time item stays open until a CI log confirms the total.
-     - The time of the CI run. The pending item ``stage_runtime`` stays
-       open until then.
+     - The CI run of commit 84c9d68, 25.2 minutes on 8 cores, with the
+       sine, start-up and psrr benches on trapezoidal integration.
    * - 45
      - Agreement with gear at tt and one slow corner does not prove another
        integration method
@@ -572,8 +575,11 @@ from the list above.
        run (maximum step quartered) at every corner that its rows use,
        ff_hot included, and for supply rejection at the worst seed. The
        comparison is recorded in the bench's note.
-     - The note of each bench that changes its method. No bench has changed
-       its method yet.
+     - The note on the benches' integration method, which compares the
+       sine and start-up benches at all four corners and the psrr bench
+       over 15 seeds and at its worst seed with gear at a quarter of the
+       maximum step. The current bench kept gear, because its dvdd current
+       moved by 1.7% against a tolerance of 1%.
    * - 46
      - Six strobes after the release decide the start-up row only up to 10
        samples

@@ -42,3 +42,5 @@ After the gain modes were added, the closest crossing was run again in each mode
 | 8 | 121.1 | 87.8 | 86.3 | 70.8 | 64.7 |
 
 The other crossings were not rerun in gains 2 and 8.
+
+After the gain-8 OTA units were drawn, the two closest crossings of the differential loop bench were run again in each gain on commit 84c9d68: `signoff sim signoff/crossings/crossings.toml loop_dm --corner C --at vdd=1.98 --at dvdd=1.62 --at temp=-40 --at gain=G` for C of sf_typrc and ss_lowrc and G of 2, 4 and 8 (OTA and CMFB extracted, rest schematic). The cycle-15 margin of gain 4 fell to 50.26 degrees at sf_typrc and 52.28 at ss_lowrc, below the 55 degrees held at the locked corners, the margin after the strobe of gain 2 at ss_lowrc to 54.73 degrees, and gain 2 at sf_typrc gave no figure. Gain 8 kept every margin. These cases stand on the pending list (`doc/notes/ota-gain8-units-crossing-margin.md`). The other crossings were not rerun.

@@ -41,15 +41,19 @@ Every figure in this datasheet was simulated under these conditions unless its r
 
 The sine, start-up and current benches simulate the whole stage with the clock generator as kit-cell transistors. The other benches simulate the analog core and drive its five phases and two mode bits from pulse sources with the clock generator's measured timing, into the real phase drivers.
 
-Every bench starts from the reset state. The benches that judge reset itself or the first samples after it hold rst_n low for the full minimum reset of 5.25 us, as you must. The sine, current, psrr and noise benches start from the reset state's operating point with a reset of 250 ns and read their figures from later samples, which keeps the whole-stage runs within the time of a CI run.
+Every bench starts from the reset state. The benches that judge reset itself or the first samples after it hold rst_n low for the full minimum reset of 5.25 us, as you must. The figures of the sine, current and psrr benches do not depend on the length of the reset, so these benches start settled: an operating point gives vcmb, both outputs start at 0.9 V and vcmfb at vcmb, and a reset of 250 ns follows. The noise bench starts from the reset state's operating point with a reset of 250 ns and reads the eighth sample.
 
-| Reset at the start of the run | Benches |
+| Start of the run | Benches |
 |---|---|
-| 5.25 us after the supplies settle | startup (supplies ramped from 0 in 1 us first), offset, reset_input, gain_change, gain, settle, step and the model's gain and ramp runs |
-| 250 ns from the reset state's operating point | sine, current, psrr, noise |
-| 500 ns from the reset state's operating point | loop_dm, loop_cm |
+| Supplies ramped from 0 in 1 us, then 5.25 us of reset | startup |
+| 5.25 us of reset from the reset state's operating point | offset, reset_input, gain_change, gain, settle, step and the model's gain and ramp runs |
+| Settled start, then 250 ns of reset | sine, current, psrr |
+| 250 ns of reset from the reset state's operating point | noise |
+| 500 ns of reset from the reset state's operating point | loop_dm, loop_cm |
 
-The start-up row counts the sample periods from power-up to the first of a run of valid outputs, so the start-up bench can give a figure only if that run lies within the strobes that it reads after the release of rst_n. Six strobes after the release, to which the start-up bench is to be shortened, decide the row up to 10 samples from power-up, inside its limit of 20. The present bench reads twelve strobes, which decide it up to 16. A stage that needs more than two samples after the release already fails the reset-to-valid row, so no stage that passes that row is left undecided by the start-up bench.
+The sine bench reads one period of a 125 kHz sine at 0.3 V peak-to-peak (samples 3 to 10), the current bench averages over strobes 1 to 5, and the psrr bench reads one ripple period of 10 samples from sample 3. The sine, start-up and psrr benches use trapezoidal integration, which gave the figures of gear with a quarter of the maximum step at every corner that their rows use. The other benches use gear.
+
+The start-up bench records six strobes after the release of rst_n. It can therefore report a start-up time of up to 10 samples from power-up, inside the row's limit of 20. A stage that needs longer gets no figure and fails, and it would already fail the reset-to-valid limit of 2 samples.
 
 ## Gain modes
 
@@ -62,6 +66,8 @@ The gain is the ratio of the capacitance on the input plate R to the capacitance
 | 10 | 8 | C1a and C1b, 4 pF | C2a, 0.5 pF | 0.15 V |
 | 11 | 4 | as 00 | as 00 | 0.3 V |
 
+Gain 8 moves twice the input capacitance through the source each sample and has the smallest feedback factor, so the OTA runs half as much current again in gain 8. The mode8 bit switches in parallel units of every source, cascode, sink and tail device of the OTA, at gain 4's finger size and current density, so gain 8 keeps gain 4's headroom. The units follow the mode bits at cycle 2, and the first sample at the new gain includes their settling.
+
 In every mode the full-scale output is 1.2 V peak-to-peak differential. Code 11 is a valid code and selects gain 4. An input beyond the range of the selected gain is over range (see Over-range inputs).
 
 ### Changing the gain
@@ -72,7 +78,7 @@ The first sample at the new gain is within 0.1% of 1.2 V of a later sample with 
 
 ### Supply current
 
-The analog supply current is 0.447 mA at tt in gain 4 (whole stage, row "Analog supply current in operation, typical" of the CI run of commit 02c80dd in the results). The supply current of gains 2 and 8 will come from the row `supply_current_modes`, which simulates the analog core at tt in each of those gains, and `scripts/readme_results.py` then writes it into the table of each gain's worst figures under Results. That row is not yet part of the sign-off run, so this datasheet gives no figure for gains 2 and 8.
+The analog supply current at tt is 0.447 mA in gains 2 and 4 and 0.612 mA in gain 8, whose OTA units add half the OTA's current (rows "Analog supply current in operation, typical" on the whole stage in gain 4 and "Analog supply current in operation, typical, gains 2 and 8" on the analog core, whose avdd current is the stage's, in the CI run of commit 84c9d68 under Results). Each is within the specification's 1.0 mA.
 
 ## Clocking
 
@@ -109,10 +115,8 @@ Push 20 uA into ibias from a source referred to avss. The bias block derives vbn
 
 Every sample moves the input capacitors (2 pF a side, 4 pF in gain 8) through your source by the whole input, so the output settles more slowly and the gain error grows as the source resistance grows. The figures of this datasheet hold for 5 kOhm. The table below gives, for each gain, the largest source resistance of a sweep (1, 2, 5, 10 and 20 kOhm on each side) up to which the gain error stays within 0.5% and the settling within 0.1% of 1.2 V, at the worst of the four corners for that gain. The worst corner of each gain is the one whose gain error or settling at 5 kOhm comes nearest its limit. `make source-sweep` runs the sweep outside CI and writes the table and its record, `doc/source-sweep.md`, which gives every point and every failure.
 
-The run below was made before gain 8's added OTA units, so its figures are not final, and the sweep will be run again on the design with them.
-
 <!-- source sweep begin -->
-These figures come from `make source-sweep` on commit 2f4cfd6 (2026-12-25 05:25 UTC), whose record `doc/source-sweep.md` gives every point. The runs simulate the analog core from extracted layout (ota, cmfb) and schematic (bias, switches, caparray). This block is written by `scripts/source_sweep.py`.
+These figures come from `make source-sweep` on commit 84c9d68 (2026-12-25 08:38 UTC), whose record `doc/source-sweep.md` gives every point. The runs simulate the analog core from extracted layout (ota, cmfb) and schematic (bias, switches, caparray). This block is written by `scripts/source_sweep.py`.
 
 | Gain | Worst corner | Largest source within 0.5% gain error and 0.1% settling |
 |---|---|---|
@@ -181,94 +185,97 @@ The OTA and the CMFB are drawn, and the clock generator is placed and routed by 
 
 | Block | Area (um2) | Basis |
 |---|---|---|
-| OTA | 4775.1 | Drawn. `ota.area_um2` of `signoff run signoff/ota.toml` in the CI run of commit 02c80dd |
+| OTA | 9682.1 | Drawn, with the gain-8 units. `ota.area_um2` of `signoff run signoff/ota.toml` in the CI run of commit 84c9d68 |
 | CMFB | 2103.7 | Drawn. `cmfb.area_um2` of `signoff run signoff/cmfb.toml` in the same run |
 | Capacitor array | about 14010 (estimate) | Not drawn. The 6 x 8 grid of the array's schematic, cap_mim_m3_1 units of 15.66 x 15.66 um (22 in use, 26 dummies), capm edges 1.6 um apart as in the OTA, and 0.2 um of bottom plate around the array |
 | Clock generator | 1506.4 | Placed and routed by the stock OpenROAD flow. The placed core area (`finish__design__core__area` of the flow's final report) of `make clkgen-flow` on commit 7eb563a (2026-12-25), with the gain register. The core holds 843.3 um2 of cells after routing, tap cells and buffers included and fill cells left out (56% utilization). The flow's 60 x 60 um die only makes room for its power ring |
 | Bias generator, switches | not estimated | Not drawn. The switches contain gain 2's two 1.1 pF compensation capacitors (543 um2 each) |
-| Whole stage | at least 22395 (estimate) | Sum of the four figures above, without the bias generator, the switches, wiring and spacing |
+| Whole stage | at least 27302 (estimate) | Sum of the four figures above, without the bias generator, the switches, wiring and spacing |
 
 ## Results
 
 Every row that is not met stands on the project's pending list. The first table gives every row of the sign-off run, and the second the worst figure of each gain for the rows that are held in every mode.
 
 <!-- results begin -->
-These figures come from `signoff run signoff/howcap.toml` in a CI run of `.ci/run` (signoff 1.6c) on commit 02c80dd, whose verdict was SIGNOFF PASS. Where gives the corner or the mismatch sample of the worst figure, Status is the verdict that signoff printed for the row, and Source names the netlists that the figure was simulated from. signoff prints "on the schematic" whenever any block of a run is a schematic, so rows whose OTA and CMFB were simulated from their extracted layouts say so too. This block is written by `scripts/readme_results.py`.
+These figures come from `signoff run signoff/howcap.toml` in a CI run of `.ci/run` (signoff 1.6c) on commit 84c9d68, whose verdict was SIGNOFF PASS. Where gives the corner or the mismatch sample of the worst figure, Status is the verdict that signoff printed for the row, and Source names the netlists that the figure was simulated from. signoff prints "on the schematic" whenever any block of a run is a schematic, so rows whose OTA and CMFB were simulated from their extracted layouts say so too. This block is written by `scripts/readme_results.py`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Whole stage, worst sample error against 4 x input, typical | at most 1 | 0.0043 | % | tt | 0.0043 | 0.0043 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Whole stage, worst sample error against 4 x input, every corner | at most 1 | 0.0062 | % | ss_hot | 0.0043 | 0.0062 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Whole stage, worst sample error against 4 x input, typical | at most 1 | 0.0108 | % | tt | 0.0108 | 0.0108 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Whole stage, worst sample error against 4 x input, every corner | at most 1 | 0.0177 | % | ss_hot | 0.0108 | 0.0177 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
 | Samples from power-up to the first of a run of valid outputs | at most 20 | 8 | samples | tt | 8 | 8 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Gain error from +-0.125 V DC inputs, no trim | at most 0.5 | 0.00045 | % | ss_hot | 6e-05 | 0.00045 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Gain error, stretch | at most 0.2 | 0.00045 | % | ss_hot | 6e-05 | 0.00045 | met on the schematic (stretch) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Input-referred offset at 3 sigma over 20 mismatch seeds, no trim | at least -1, at most 1 | 0.072082 | mV | tt, 3sigma of 20 samples | -0.069224 | 0.072082 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Error 400 ns after phase 2 rises, 1.2 V differential step, extracted core | at most 0.1 | 0.0087667 | % | ss_hot | 0.0041167 | 0.0087667 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Output-referred rejection of 20 mV 100 kHz avdd ripple, worst of 20 seeds | at least 60 | 72.51 | dB | tt sample 15 | 72.51 | 89.22 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Supply rejection at the worst seed, stretch | at least 70 | 72.51 | dB | tt sample 15 | 72.51 | 89.22 | met on the schematic (stretch) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Input-referred noise incl. kT/C at 125 C (estimate from .noise) | at most 150 | 100.4 | uV | ff_hot temp=125 | 94.69 | 100.4 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin, phase-2 feedback network | at least 60 | 105.95 | deg | ff_hot | 105.95 | 112.91 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, CMFB capacitors in phase-2 connection | at least 55 | 75.54 | deg | ss_cold | 75.54 | 85.591 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Analog supply current in operation, typical | at most 1 | 0.44721 | mA | tt | 0.44721 | 0.44721 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Gain error from +-0.125 V DC inputs, no trim | at most 0.5 | 0.00046 | % | ss_hot | 0.0001 | 0.00046 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Gain error, stretch | at most 0.2 | 0.00046 | % | ss_hot | 0.0001 | 0.00046 | met on the schematic (stretch) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Input-referred offset at 3 sigma over 20 mismatch seeds, no trim | at least -1, at most 1 | -0.090595 | mV | tt, 3sigma of 20 samples | -0.090595 | 0.074342 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Error 400 ns after phase 2 rises, 1.2 V differential step, extracted core | at most 0.1 | 0.0087917 | % | ss_hot | 0.0041167 | 0.0087917 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Output-referred rejection of 20 mV 100 kHz avdd ripple, worst of 20 seeds | at least 60 | 73.45 | dB | tt sample 9 | 73.45 | 86.43 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Supply rejection at the worst seed, stretch | at least 70 | 73.45 | dB | tt sample 9 | 73.45 | 86.43 | met on the schematic (stretch) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Input-referred noise incl. kT/C at 125 C (estimate from .noise) | at most 150 | 101.27 | uV | ff_hot temp=125 | 95.76 | 101.27 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-2 feedback network | at least 60 | 105.7 | deg | ff_hot | 105.7 | 112.64 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, CMFB capacitors in phase-2 connection | at least 55 | 75.526 | deg | ss_cold | 75.526 | 85.577 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Analog supply current in operation, typical | at most 1 | 0.44714 | mA | tt | 0.44714 | 0.44714 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
 | Model against transistors, differential output, 32-step ramp | at most 2 | 0.0252 | mV | tt | 0.0252 | 0.0252 | met on the schematic | Model, fitted from and compared with the analog core (OTA and CMFB extracted) |
-| Model alone, 4096-sample 1 kHz sine, SNDR (recorded) | no limit | 62.01 | dB | tt | 62.01 | 62.01 | measured on the schematic (stretch) | Model, fitted from and compared with the analog core (OTA and CMFB extracted) |
+| Model alone, 4096-sample 1 kHz sine, SNDR (recorded) | no limit | 61.92 | dB | tt | 61.92 | 61.92 | measured on the schematic (stretch) | Model, fitted from and compared with the analog core (OTA and CMFB extracted) |
 | Self-checking bench of the clock generator against its reference model | at most 0 | 0 | errors | tt | 0 | 0 | met | Logic simulation |
 | Icarus reset test, outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met | Logic simulation |
 | Clock generator routed by the stock flow, violations | at most 0 | 0 | violations | tt | 0 | 0 | met | Stock flow |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 15.867 | ns | tt | 15.867 | 15.867 | met | Stock flow |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1302 | ns | tt | 0.1302 | 0.1302 | met | Stock flow |
-| Model against transistors in gain 8, differential output, 32-step ramp over +-0.075 V | at most 2 | 0.0052 | mV | tt | 0.0052 | 0.0052 | met on the schematic | Model, fitted from and compared with the analog core (OTA and CMFB extracted) |
-| Differential loop phase margin, phase-1 feedback network, with the ADC capacitor | at least 55 | 85.626 | deg | ss_cold | 85.626 | 86.627 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin, phase-1 feedback network, ADC capacitor released | at least 55 | 82.302 | deg | ff_hot | 82.302 | 84.42 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, phase-1 connection, with the ADC capacitor | at least 50 | 88.644 | deg | tt | 88.644 | 89.046 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, phase-1 connection, ADC capacitor released | at least 50 | 86.627 | deg | tt | 86.627 | 87.313 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 55 | 70.613 | deg | ss_cold | 70.613 | 105.39 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 50 | 74.094 | deg | ss_cold | 74.094 | 81.308 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin in cycle 15, R and Q held by phi2h alone | at least 55 | 67.339 | deg | ss_cold | 67.339 | 88.85 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin in cycle 15, R and Q held by phi2h alone | at least 50 | 87.852 | deg | ff_hot | 87.852 | 88.956 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin, phase-2 feedback network, gains 2 and 8 | at least 60 | 97.441 | deg | ss_cold gain=2 | 97.441 | 123.82 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, CMFB capacitors in phase-2 connection, gains 2 and 8 | at least 55 | 75.58 | deg | ss_cold gain=8 | 75.58 | 87.349 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin, phase-1 feedback network, with the ADC capacitor, gains 2 and 8 | at least 55 | 86.838 | deg | ss_cold gain=2 | 86.838 | 88.878 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin, phase-1 feedback network, ADC capacitor released, gains 2 and 8 | at least 55 | 85.52 | deg | ss_cold gain=2 | 85.52 | 88.373 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, phase-1 connection, with the ADC capacitor, gains 2 and 8 | at least 50 | 88.605 | deg | tt gain=8 | 88.605 | 89.386 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, phase-1 connection, ADC capacitor released, gains 2 and 8 | at least 50 | 86.692 | deg | tt gain=8 | 86.692 | 88.797 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released, gains 2 and 8 | at least 55 | 72.851 | deg | ss_cold gain=2 | 72.851 | 115.61 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released, gains 2 and 8 | at least 50 | 74.103 | deg | ss_cold gain=8 | 74.103 | 85.648 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin in cycle 15, R and Q held by phi2h alone, gains 2 and 8 | at least 55 | 70.386 | deg | ss_cold gain=2 | 70.386 | 98.82 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin in cycle 15, R and Q held by phi2h alone, gains 2 and 8 | at least 50 | 87.871 | deg | ff_hot gain=8 | 87.871 | 91.253 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Largest move of the differential output at the end of each clock cycle from the strobe to the next rise of phi2, +-0.15 V DC inputs | at most 30 | 2.0944 | mV | ss_cold | 0.3612 | 2.0944 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Held output as above over 20 mismatch seeds, +-0.125 V and zero DC inputs | at most 30 | 3.3829 | mV | tt sample 1 | 0.5529 | 3.3829 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Model against transistors in gain 8, differential output, 32-step ramp over +-0.075 V | at most 2 | 0.0229 | mV | tt | 0.0229 | 0.0229 | met on the schematic | Model, fitted from and compared with the analog core (OTA and CMFB extracted) |
+| Differential loop phase margin, phase-1 feedback network, with the ADC capacitor | at least 55 | 85.496 | deg | ss_cold | 85.496 | 86.496 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-1 feedback network, ADC capacitor released | at least 55 | 81.872 | deg | ff_hot | 81.872 | 84.128 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase-1 connection, with the ADC capacitor | at least 50 | 88.65 | deg | tt | 88.65 | 89.045 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase-1 connection, ADC capacitor released | at least 50 | 86.626 | deg | tt | 86.626 | 87.29 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 55 | 64.865 | deg | ss_cold | 64.865 | 103.32 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 50 | 74.008 | deg | ss_cold | 74.008 | 81.228 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin in cycle 15, R and Q held by phi2h alone | at least 55 | 61.649 | deg | ss_cold | 61.649 | 83.873 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin in cycle 15, R and Q held by phi2h alone | at least 50 | 87.85 | deg | ff_hot | 87.85 | 88.943 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-2 feedback network, gains 2 and 8 | at least 60 | 96.242 | deg | ss_cold gain=2 | 96.242 | 121.38 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, CMFB capacitors in phase-2 connection, gains 2 and 8 | at least 55 | 76.597 | deg | ss_cold gain=8 | 76.597 | 87.363 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-1 feedback network, with the ADC capacitor, gains 2 and 8 | at least 55 | 85.937 | deg | ff_hot gain=8 | 85.937 | 87.819 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-1 feedback network, ADC capacitor released, gains 2 and 8 | at least 55 | 82.17 | deg | ff_hot gain=8 | 82.17 | 86.502 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase-1 connection, with the ADC capacitor, gains 2 and 8 | at least 50 | 88.98 | deg | tt gain=2 | 88.98 | 90.589 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase-1 connection, ADC capacitor released, gains 2 and 8 | at least 50 | 87.78 | deg | tt gain=8 | 87.78 | 88.787 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released, gains 2 and 8 | at least 55 | 64.316 | deg | ss_cold gain=8 | 64.316 | 95.937 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released, gains 2 and 8 | at least 50 | 75.561 | deg | ss_cold gain=8 | 75.561 | 85.65 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin in cycle 15, R and Q held by phi2h alone, gains 2 and 8 | at least 55 | 61.559 | deg | ss_cold gain=8 | 61.559 | 82.307 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin in cycle 15, R and Q held by phi2h alone, gains 2 and 8 | at least 50 | 88.888 | deg | ff_hot gain=8 | 88.888 | 91.278 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Largest move of the differential output at the end of each clock cycle from the strobe to the next rise of phi2, +-0.15 V DC inputs | at most 30 | 2.1293 | mV | ss_cold | 0.3636 | 2.1293 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Held output as above over 20 mismatch seeds, +-0.125 V and zero DC inputs | at most 30 | 5.0125 | mV | tt sample 3 | 0.3866 | 5.0125 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
 | Samples from the release of rst_n to the first output within 0.1% of 1.2 V of its final value and 30 mV of the input common mode, full-scale input | at most 2 | 1 | samples | tt | 1 | 1 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
 | Samples from the release of rst_n to a valid output as above over 20 mismatch seeds, +0.125 V input, analog core | at most 2 | 1 | samples | tt sample 1 | 1 | 1 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Gain error from +-0.125 V DC inputs at 3 sigma over 20 mismatch seeds, no trim | at least -0.5, at most 0.5 | -0.071721 | % | tt, 3sigma of 20 samples | -0.071721 | 0.06758 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| OTA differential DC gain at the output common mode | at least 80 | 99.33 | dB | ss_hot | 99.33 | 104.88 | met on the schematic | Extracted layout (ota) and schematic (bias) |
-| Closed-loop time constant in phase 2, from the 10% and 1% error crossings of a 1.2 V differential output step, analog core with 2 pF ADC loads | at most 35 | 31.792 | ns | ss_hot | 23.624 | 31.792 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Gain error from +-0.125 V DC inputs at 3 sigma over 20 mismatch seeds, no trim | at least -0.5, at most 0.5 | -0.084566 | % | tt, 3sigma of 20 samples | -0.084566 | 0.078067 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| OTA differential DC gain at the output common mode | at least 80 | 99.326 | dB | ss_hot | 99.326 | 104.87 | met on the schematic | Extracted layout (ota) and schematic (bias) |
+| Closed-loop time constant in phase 2, from the 10% and 1% error crossings of a 1.2 V differential output step, analog core with 2 pF ADC loads | at most 35 | 31.625 | ns | ss_hot | 23.031 | 31.625 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
 | Worst on-resistance of the input and Q switches over 0.6 to 1.2 V | at most 3 | 1.2935 | kOhm | ss_cold | 0.23435 | 1.2935 | met on the schematic | Schematic (switches, caparray) and sky130_fd_sc_hd cells |
-| ADC strobe falls at least 20 ns before phase 2 ends, so the ADC samples before the CMFB releases the outputs | at least 20 | 31.12 | ns | ss_cold | 31.12 | 31.19 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Constant delay fitted by the sine bench between 4 x input and output, whole stage | at most 50 | 33.9 | ns | ss_hot | 26.1 | 33.9 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
-| Largest mean current through either input pin over any microsecond from the fall of rst_n to the end of the minimum reset, analog core, zero and full-scale inputs | at most 1 | 0.1081 | uA | ss_hot vin=0.15 | 0.024509 | 0.1081 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| First sample after each of the six changes among gains 2, 4 and 8, each from a full-scale output of the old gain, against a later sample with the same input, as a share of 1.2 V, analog core | at most 0.1 | 0.00013333 | % | ss_hot | 8.3333e-06 | 0.00013333 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Gain error from plus and minus 0.5/gain V DC inputs, gains 2 and 8, no trim, analog core | at most 0.5 | 0.05817 | % | ss_hot gain=8 | 0.00012 | 0.05817 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Error 400 ns after phase 2 rises, 1.2 V differential step, gains 2 and 8, analog core | at most 0.1 | 0.074325 | % | ss_hot gain=8 | 0.0021167 | 0.074325 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Input-referred noise incl. kT/C at 125 C, gains 2 and 8 (estimate from .noise) | at most 150 | 127.6 | uV | ff_hot gain=2 temp=125 | 77.17 | 127.6 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| ADC strobe falls at least 20 ns before phase 2 ends, so the ADC samples before the CMFB releases the outputs | at least 20 | 31.14 | ns | tt | 31.14 | 31.18 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Constant delay fitted by the sine bench between 4 x input and output, whole stage | at most 50 | 33.8 | ns | ss_hot | 26.2 | 33.8 | met on the schematic | Extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells |
+| Largest mean current through either input pin over any microsecond from the fall of rst_n to the end of the minimum reset, analog core, zero and full-scale inputs | at most 1 | 0.10813 | uA | ss_cold vin=0.15 | 0.0245 | 0.10813 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| First sample after each of the six changes among gains 2, 4 and 8, each from a full-scale output of the old gain, against a later sample with the same input, as a share of 1.2 V, analog core | at most 0.1 | 0.0020917 | % | ss_hot | 8.3333e-06 | 0.0020917 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Gain error from plus and minus 0.5/gain V DC inputs, gains 2 and 8, no trim, analog core | at most 0.5 | 0.01568 | % | ss_hot gain=8 | 5e-05 | 0.01568 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Error 400 ns after phase 2 rises, 1.2 V differential step, gains 2 and 8, analog core | at most 0.1 | 0.025017 | % | ss_hot gain=8 | 0.002075 | 0.025017 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Input-referred noise incl. kT/C at 125 C, gains 2 and 8 (estimate from .noise) | at most 150 | 129.1 | uV | ff_hot gain=2 temp=125 | 88.36 | 129.1 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Smaller of Vds less vdsat of the two devices of either output stack at full swing (outp 1.2 V, outn 0.6 V), gain 8, OTA alone | at least 50 | 57.87 | mV | ss_hot gain=8 | 57.87 | 121.86 | met on the schematic | Extracted layout (ota) and schematic (bias) |
+| Analog supply current in operation, typical, gains 2 and 8, analog core | at most 1 | 0.61215 | mA | tt gain=8 | 0.44711 | 0.61215 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
 <!-- results end -->
 
 <!-- modes begin -->
-The figures of gains 2, 4 and 8 come from `values.csv` of the run on commit 02c80dd, and each cell is the worst figure over the corners, with its corner in brackets. Source names the netlists that the row's bench simulated.
+The figures of gains 2, 4 and 8 come from `values.csv` of the run on commit 84c9d68, and each cell is the worst figure over the corners, with its corner in brackets. Source names the netlists that the row's bench simulated.
 
 | Row | Limit | Unit | Gain 2 | Gain 4 | Gain 8 | Source |
 |---|---|---|---|---|---|---|
-| Differential loop phase margin, phase-2 feedback network | at least 60 | deg | 97.441 (ss_cold) | 105.95 (ff_hot) | 114.94 (ff_hot) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, CMFB capacitors in phase-2 connection | at least 55 | deg | 77.93 (ss_cold) | 75.54 (ss_cold) | 75.58 (ss_cold) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin, phase-1 feedback network, with the ADC capacitor | at least 55 | deg | 86.838 (ss_cold) | 85.626 (ss_cold) | 87.726 (ff_hot) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin, phase-1 feedback network, ADC capacitor released | at least 55 | deg | 85.52 (ss_cold) | 82.302 (ff_hot) | 85.811 (ff_hot) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, phase-1 connection, with the ADC capacitor | at least 50 | deg | 88.981 (tt) | 88.644 (tt) | 88.605 (tt) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, phase-1 connection, ADC capacitor released | at least 50 | deg | 88.205 (tt) | 86.627 (tt) | 86.692 (tt) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 55 | deg | 72.851 (ss_cold) | 70.613 (ss_cold) | 81.237 (ss_cold) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 50 | deg | 76.568 (ss_cold) | 74.094 (ss_cold) | 74.103 (ss_cold) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Differential loop phase margin in cycle 15, R and Q held by phi2h alone | at least 55 | deg | 70.386 (ss_cold) | 67.339 (ss_cold) | 77.443 (ss_cold) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Common-mode loop phase margin in cycle 15, R and Q held by phi2h alone | at least 50 | deg | 89.944 (ff_hot) | 87.852 (ff_hot) | 87.871 (ff_hot) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Gain error from +-0.125 V DC inputs, no trim | at most 0.5 | % | 0.00032 (ss_hot) | 0.00045 (ss_hot) | 0.05817 (ss_hot) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Error 400 ns after phase 2 rises, 1.2 V differential step, extracted core | at most 0.1 | % | 0.0046583 (ss_hot) | 0.0087667 (ss_hot) | 0.074325 (ss_hot) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
-| Input-referred noise incl. kT/C at 125 C (estimate from .noise) | at most 150 | uV | 127.6 (ff_hot) | 100.4 (ff_hot) | 83.14 (ff_hot) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-2 feedback network | at least 60 | deg | 96.242 (ss_cold) | 105.7 (ff_hot) | 96.331 (ss_cold) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, CMFB capacitors in phase-2 connection | at least 55 | deg | 77.952 (ss_cold) | 75.526 (ss_cold) | 76.597 (ss_cold) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-1 feedback network, with the ADC capacitor | at least 55 | deg | 86.76 (ss_cold) | 85.496 (ss_cold) | 85.937 (ff_hot) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase-1 feedback network, ADC capacitor released | at least 55 | deg | 85.359 (ff_hot) | 81.872 (ff_hot) | 82.17 (ff_hot) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase-1 connection, with the ADC capacitor | at least 50 | deg | 88.98 (tt) | 88.65 (tt) | 89.734 (tt) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase-1 connection, ADC capacitor released | at least 50 | deg | 88.203 (tt) | 86.626 (tt) | 87.78 (tt) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 55 | deg | 67.515 (ss_cold) | 64.865 (ss_cold) | 64.316 (ss_cold) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin, phase 2 after the strobe, P floating and ADC capacitor released | at least 50 | deg | 76.575 (ss_cold) | 74.008 (ss_cold) | 75.561 (ss_cold) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Differential loop phase margin in cycle 15, R and Q held by phi2h alone | at least 55 | deg | 65.063 (ss_cold) | 61.649 (ss_cold) | 61.559 (ss_cold) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Common-mode loop phase margin in cycle 15, R and Q held by phi2h alone | at least 50 | deg | 89.983 (ff_hot) | 87.85 (ff_hot) | 88.888 (ff_hot) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Gain error from +-0.125 V DC inputs, no trim | at most 0.5 | % | 0.00032 (ss_hot) | 0.00046 (ss_hot) | 0.01568 (ss_hot) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Error 400 ns after phase 2 rises, 1.2 V differential step, extracted core | at most 0.1 | % | 0.0046417 (ss_hot) | 0.0087917 (ss_hot) | 0.025017 (ss_hot) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Input-referred noise incl. kT/C at 125 C (estimate from .noise) | at most 150 | uV | 129.1 (ff_hot) | 101.27 (ff_hot) | 94.41 (ff_hot) | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
+| Analog supply current in operation, typical | at most 1 | mA | 0.44711 (tt) | 0.44714 (tt) | 0.61215 (tt) | Gain 4: extracted layout (ota, cmfb), schematic (bias, switches, caparray) and sky130_fd_sc_hd cells. Gains 2 and 8: extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
 <!-- modes end -->

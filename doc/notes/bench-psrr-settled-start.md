@@ -20,3 +20,12 @@ Without ripple the drift decays by about 0.8 a sample, and it puts up to 1.2 uV 
 ## Fix
 
 None in this change. The bench keeps the first period after two samples, which the run-time budget allows, and its floor check. Reading the second period instead would need a 22.25 us record, 98 s a seed against 56 s with trapezoidal integration on this machine, about 14 CPU-minutes more over the 20 seeds.
+
+In the CI run of commit 84c9d68 the operating point that reads vcmb for the
+settled start converged only through ngspice's transient fallback in seed 10
+(vcmb 0.6999 V, against 0.6890 V in seed 1), and signoff noted it. That point
+only sets the starting value of vcmfb. The transient's own operating point
+converged by gmin stepping in that seed, and its samples 3 to 12 lie within
+8.2 uV of each other, ripple included. The loop benches' operating points at ss_cold
+(gain 4 and gain 2) and at ss_hot (gain 2) also converged through the fallback in
+that run; they were not looked into further here.

@@ -23,6 +23,16 @@ Howcap architecture, Gain modes.
 ## Fix
 
 None is needed for the specification, which names a 5 kOhm source, and the
-datasheet gives the largest source of each gain. The mode8 OTA units of
-Howcap architecture, Gain modes, add speed in gain 8, and the sweep is run
-again on the design with them.
+datasheet gives the largest source of each gain. The mode8 OTA units add speed
+in gain 8 (note "Gain 8's OTA units"). The sweep on commit 84c9d68, with them,
+still keeps both limits in gain 8 only up to 5 kOhm at ss_hot:
+
+| Source (kOhm) | Gain error (%) | Settling (%) |
+|---|---|---|
+| 5 | 0.016 | 0.025 |
+| 10 | 0.275 | 0.124 |
+| 20 | 2.91 | 0.584 |
+
+At 10 kOhm the source's own time constant with C1 (40 ns with 4 pF, before the
+switch) is of the order of the loop's, which is the likely limit. No run
+separated the two.

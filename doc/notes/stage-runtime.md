@@ -121,3 +121,11 @@ the comparison shows.
 
 `make main` with the present deck took 257 s at tt, on a machine with two other
 runs, and printed 0.0112% error, a 26.4 ns delay and a 31.14 ns strobe lead.
+
+## The CI run with the shorter records
+
+`.ci/run` on a clean clone of commit 84c9d68, with an empty HOME and the gain-8
+OTA units in the netlist, ended "3 passed, 0 failed" in 1511 s (25.2 minutes) on
+8 cores. The howcap spec phase took 1325 s and its planted faults 168 s, and the
+ota and cmfb configurations ran beside it. Every configuration gave SIGNOFF PASS,
+so the run-time row is met and left the pending list.

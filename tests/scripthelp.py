@@ -33,3 +33,12 @@ def figures_of(text):
 def case(name):
     with open(os.path.join(CASES, name), encoding="utf-8") as handle:
         return handle.read()
+
+
+def replace_text(test, path, old, new):
+    """Replace OLD by NEW in the file at PATH, which must hold OLD."""
+    with open(path, encoding="utf-8") as handle:
+        text = handle.read()
+    test.assertIn(old, text)
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write(text.replace(old, new))

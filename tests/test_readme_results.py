@@ -8,6 +8,8 @@ import sys
 import tempfile
 import unittest
 
+import scripthelp
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "results")
 SCRIPT = os.path.join(ROOT, "scripts", "readme_results.py")
@@ -85,12 +87,7 @@ class ResultsTest(unittest.TestCase):
             json.dump(report, handle)
 
     def edit(self, path, old, new):
-        path = os.path.join(self.checkout, path)
-        with open(path, encoding="utf-8") as handle:
-            text = handle.read()
-        self.assertIn(old, text)
-        with open(path, "w", encoding="utf-8") as handle:
-            handle.write(text.replace(old, new))
+        scripthelp.replace_text(self, os.path.join(self.checkout, path), old, new)
 
     def read(self, path):
         with open(os.path.join(self.checkout, path), encoding="utf-8") as handle:

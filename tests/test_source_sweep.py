@@ -7,6 +7,8 @@ import sys
 import tempfile
 import unittest
 
+import scripthelp
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "source_sweep.py")
 CELLS = os.path.join(ROOT, "tests", "cases", "results", "gain.cells.spice")
@@ -100,11 +102,7 @@ class SweepTest(unittest.TestCase):
         return os.path.join(self.out, f"{bench}-gain{gain}-{corner}-{source}", "spec", "values.csv")
 
     def edit(self, path, old, new):
-        with open(path, encoding="utf-8") as handle:
-            text = handle.read()
-        self.assertIn(old, text)
-        with open(path, "w", encoding="utf-8") as handle:
-            handle.write(text.replace(old, new))
+        scripthelp.replace_text(self, path, old, new)
 
     def read(self, path):
         with open(path, encoding="utf-8") as handle:

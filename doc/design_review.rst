@@ -508,10 +508,11 @@ from the list above.
      - Every record is cut to what its rows need and starts from a settled
        state. Another integration method is used only where finding 45
        allows it. The small configurations run beside the large one.
-     - The CI run of commit 84c9d68 on a clean clone with an empty HOME,
-       which took 25.2 minutes on 8 cores (sine 10.25 us, start-up six
-       strobes after the release, psrr one ripple period after two samples,
-       the small configurations beside the large one).
+     - The CI runs of commits 84c9d68 and dd63da5 on clean clones, which
+       took 25.2 and 36.1 minutes on 8 cores with the same benches (sine
+       10.25 us, start-up six strobes after the release, psrr one ripple
+       period after two samples, the small configurations beside the large
+       one). The pending item ``stage_runtime`` stays open.
    * - 42
      - Gain 8 has the least margin of any mode, and its accuracy depends
        steeply on the source
@@ -558,8 +559,9 @@ from the list above.
      - The bench budgets are set from the measured rate, a cheaper
        integration method is used where finding 45 allows it, and the
        run-time item stays open until a CI log confirms the total.
-     - The CI run of commit 84c9d68, 25.2 minutes on 8 cores, with the
-       sine, start-up and psrr benches on trapezoidal integration.
+     - The CI runs of commits 84c9d68 and dd63da5, 25.2 and 36.1 minutes
+       on 8 cores, with the sine, start-up and psrr benches on trapezoidal
+       integration. The pending item ``stage_runtime`` stays open.
    * - 45
      - Agreement with gear at tt and one slow corner does not prove another
        integration method

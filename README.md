@@ -19,7 +19,7 @@ The user guide, with the pins, clocking, reset, plots, areas and results, is the
 
 ## Results
 
-The analog figures below were simulated in ngspice through `signoff`, the clock generator's logic rows in Icarus Verilog and its route and slack rows by the stock OpenROAD flow. The OTA and the CMFB come from their extracted layouts (capacitance only) in every bench that holds them, and the bias, switches, capacitor array and clock generator from their schematics, with estimated wire loads between the blocks. The OTA alone (9682 um2, with the gain-8 units) and the CMFB alone (2104 um2) pass DRC, LVS and their own rows on their extracted layouts in `signoff/ota.toml` and `signoff/cmfb.toml`. The behavioural model's figures come from the model bench described below. Every row of the specification, and every row of gains 2 and 8, is met in the run below. The items still open (the symmetric redraw of the OTA's wiring, and the light-load loop margins of gains 2 and 4 at the closest crossings of the specification's ranges, which fell below their 55 degree target when the gain-8 units were drawn) are listed in `signoff/pending`, the datasheet gives each gain's worst figures, and the runs at the crossings of the specification's ranges are in `doc/crossings.md`.
+The analog figures below were simulated in ngspice through `signoff`, the clock generator's logic rows in Icarus Verilog and its route and slack rows by the stock OpenROAD flow. The OTA and the CMFB come from their extracted layouts (capacitance only) in every bench that holds them, and the bias, switches, capacitor array and clock generator from their schematics, with estimated wire loads between the blocks. The OTA alone (9682 um2, with the gain-8 units) and the CMFB alone (2104 um2) pass DRC, LVS and their own rows on their extracted layouts in `signoff/ota.toml` and `signoff/cmfb.toml`. The behavioural model's figures come from the model bench described below. Every row of the specification, and every row of gains 2 and 8, is met in the run below. The items still open (the run time of a CI run, the symmetric redraw of the OTA's wiring, and the light-load loop margins of gains 2 and 4 at the closest crossings of the specification's ranges, which fell below their 55 degree target when the gain-8 units were drawn) are listed in `signoff/pending`, the datasheet gives each gain's worst figures, and the runs at the crossings of the specification's ranges are in `doc/crossings.md`.
 
 <!-- results begin -->
 These figures come from `signoff run signoff/howcap.toml` in a CI run of `.ci/run` (signoff 1.6c) on commit 84c9d68, whose verdict was SIGNOFF PASS. Where gives the corner or the mismatch sample of the worst figure, Status is the verdict that signoff printed for the row, and Source names the netlists that the figure was simulated from. signoff prints "on the schematic" whenever any block of a run is a schematic, so rows whose OTA and CMFB were simulated from their extracted layouts say so too. This block is written by `scripts/readme_results.py`.
@@ -101,7 +101,7 @@ You need the SKY130A PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice
 
 ## Sign-off
 
-`signoff` is a tool that this project needs and does not contain. It judges every row of the specification from the project's own benches at the corners of the locked limits file, and its last line is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off. While you design, `signoff sim signoff/howcap.toml BENCH --corner tt` runs one bench at one corner. A whole `.ci/run` on a clean clone with an empty HOME took 25.2 minutes on 8 cores (commit 84c9d68), with the ota and cmfb configurations run beside the howcap configuration.
+`signoff` is a tool that this project needs and does not contain. It judges every row of the specification from the project's own benches at the corners of the locked limits file, and its last line is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off. While you design, `signoff sim signoff/howcap.toml BENCH --corner tt` runs one bench at one corner. A whole `.ci/run` on a clean clone took 25.2 minutes on 8 cores for commit 84c9d68 and 36.1 minutes for commit dd63da5, which differs only in documents and a test helper, with the ota and cmfb configurations run beside the howcap configuration. The 30-minute aim is therefore not yet held reliably, and the pending list says so.
 
 ## Source resistance and supply current
 

@@ -127,5 +127,22 @@ runs, and printed 0.0112% error, a 26.4 ns delay and a 31.14 ns strobe lead.
 `.ci/run` on a clean clone of commit 84c9d68, with an empty HOME and the gain-8
 OTA units in the netlist, ended "3 passed, 0 failed" in 1511 s (25.2 minutes) on
 8 cores. The howcap spec phase took 1325 s and its planted faults 168 s, and the
-ota and cmfb configurations ran beside it. Every configuration gave SIGNOFF PASS,
-so the run-time row is met and left the pending list.
+ota and cmfb configurations ran beside it. Every configuration gave SIGNOFF PASS.
+
+A second run of `.ci/run`, on a clean clone of commit dd63da5 with ../shared beside it, which
+differs from 84c9d68 only in documents, the pending list and one test helper, also gave SIGNOFF PASS
+on every configuration but took 2165 s (36.1 minutes). Every bench ran slower by about the same
+factor, summed over its runs:
+
+| Bench | Commit 84c9d68 (s) | Commit dd63da5 (s) |
+|---|---|---|
+| sine, 4 corners | 1368 | 2182 |
+| startup, 4 corners | 1921 | 3030 |
+| psrr, 20 seeds | 1470 | 1876 |
+| offset, 20 seeds | 1022 | 1398 |
+
+Nothing else of the session ran during either run. The first run was started with a reduced
+environment (`env -i` with PATH, HOME, PDK_ROOT, FLOW_HOME and PYTHON_EXE), the second with the
+session's own. Which of the two, or the machine itself, made the difference was not found, so the
+run-time row stays on the pending list with both figures.
+

@@ -594,3 +594,10 @@ from the list above.
        what the start-up bench can decide.
      - Rows ``startup`` and ``reset_to_valid``, and the datasheet's test
        conditions
+   * - 47
+     - The supply-rejection stretch fails on other seeds
+     - The worst of another set of 20 seeds falls below 70 dB, while the
+       sign-off run's 20 give 73.45 dB.
+     - should fix
+     - Finding 35's symmetric redraw, not built.
+     - Pending item ``ota_wiring_symmetry``

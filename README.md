@@ -84,6 +84,8 @@ These figures come from `signoff run signoff/howcap.toml` in a CI run of `.ci/ru
 | Analog supply current in operation, typical, gains 2 and 8, analog core | at most 1 | 0.61215 | mA | tt gain=8 | 0.44711 | 0.61215 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
 <!-- results end -->
 
+The 70 dB supply-rejection stretch is met at the worst of the sign-off run's 20 seeds, but fails at the worst seed of another set of 20 seeds, so the present OTA wiring does not hold it (pending row `ota_wiring_symmetry`).
+
 ## Commands
 
 You need the SKY130A PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Yosys with `read_slang`, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD, Python 3 and `signoff` on the path, and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`).

@@ -259,6 +259,8 @@ These figures come from `signoff run signoff/howcap.toml` in a CI run of `.ci/ru
 | Analog supply current in operation, typical, gains 2 and 8, analog core | at most 1 | 0.61215 | mA | tt gain=8 | 0.44711 | 0.61215 | met on the schematic | Extracted layout (ota, cmfb) and schematic (bias, switches, caparray) |
 <!-- results end -->
 
+The 70 dB supply-rejection stretch is met at the worst of the sign-off run's 20 seeds, but fails at the worst seed of another set of 20 seeds, so the present OTA wiring does not hold it (pending row `ota_wiring_symmetry`).
+
 <!-- modes begin -->
 The figures of gains 2, 4 and 8 come from `values.csv` of the run on commit 84c9d68, and each cell is the worst figure over the corners, with its corner in brackets. Source names the netlists that the row's bench simulated.
 
